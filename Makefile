@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
-.PHONY: all rtl layout harvest test clean
+.PHONY: all rtl layout harvest test crossings harvest-mismatch range-sweep track-mismatch clean
 
 all: rtl layout
 
@@ -31,6 +31,45 @@ build/layout/%.mag: layout/%.tcl
 # MAIN JOB
 harvest: rtl
 	$(SIGNOFF) sim signoff/hadsece.toml harvest --corner tt
+
+# RECORDED RUNS
+# Runs that CI does not repeat, one log each in build/runs/ for doc/runs.rst. They are
+# independent, so `make -j8 NAME` runs them side by side.
+CORNERS := tt ss_cold ff_hot
+CROSSINGS := ff_hot_low ss_cold_rc_low ff_hot_rc_high
+SHORTEST := track p1 pkd startup sece
+RANGES := cp=17n,freq=160,count=38 cp=49n,freq=90,count=65 cp=17n,freq=90,count=38 \
+  cp=49n,freq=160,count=65 vstore0=0.8 vstore0=1.5
+at_flags = $(patsubst %,--at %,$(subst $(comma), ,$(1)))
+comma := ,
+
+CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(SHORTEST),build/runs/crossing_$(b)@$(c).log))
+MISMATCH_LOGS := $(foreach c,$(CORNERS),build/runs/mismatch_harvest_$(c).log)
+RANGE_LOGS := $(foreach c,$(CORNERS),$(foreach p,$(RANGES),build/runs/range_$(c)@$(p).log))
+
+crossings: $(CROSSING_LOGS)
+harvest-mismatch: $(MISMATCH_LOGS)
+range-sweep: $(RANGE_LOGS)
+track-mismatch: build/runs/track_300.log
+
+build/runs/crossing_%.log: | rtl layout
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim bench/crossings.toml $(firstword $(subst @, ,$*)) \
+	  --corner $(lastword $(subst @, ,$*)) -j 1 --out build/runs/crossing_$* > $@ 2>&1
+
+build/runs/mismatch_harvest_%.log: | rtl layout
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim bench/mismatch.toml harvest --corner $* --samples 10 -j 4 \
+	  --out build/runs/mismatch_$* > $@ 2>&1
+
+build/runs/range_%.log: | rtl layout
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim signoff/hadsece.toml range --corner $(firstword $(subst @, ,$*)) \
+	  $(call at_flags,$(lastword $(subst @, ,$*))) -j 1 --out build/runs/range_$* > $@ 2>&1
+
+build/runs/track_300.log: | rtl layout
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim signoff/hadsece.toml track --corner tt --samples 300 --out build/runs/track_300 > $@ 2>&1
 
 # TESTS
 test: rtl layout

@@ -32,8 +32,9 @@ XIP INB IN VDIG VDIG sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XIN INB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LATCH
-* The set path is opened and the reset path closed while PG_H is low, so the
-* latch powers up off and then holds off while VDIG is still absent.
+* The set path is opened and the reset path closed while PG_H is low, which the
+* block drives low whenever power-good or VDIG is missing, so the latch goes off
+* and stays off without VDIG even after power-good.
 XSET A IN SG VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSEN SG PG_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRST B INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -89,33 +90,45 @@ XRB NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 .subckt hadsece_sece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD HOLD_H PG_H IB VCHIP VDIG VSS
 * BIAS INPUT
 XMB IB IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPGI PG_H PGB_H VCHIP VSS hadsece_sece_inv wp=2 wn=1
+
+* VDIG PRESENT
+* A quarter of IB pulls DIGB up, and any VDIG above about 0.7 V pulls it down. With VDIG
+* absent the shifters are held off even after power-good, so a VDIG lost in the ring
+* cannot leave TG1 and N1 closed.
+XDGP DIGB IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDGN DIGB VDIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDGI DIGB DIGOK VCHIP VSS hadsece_sece_inv wp=1 wn=1
+XOKA PG_H DIGOK OKB_H VCHIP VSS hadsece_sece_nand wp=2 wn=2
+XOKB OKB_H OK_H VCHIP VSS hadsece_sece_inv wp=4 wn=2
 
 * LEVEL SHIFTERS
-XLTG1 TG1_ON TG1_H PG_H PGB_H VCHIP VDIG VSS hadsece_sece_shift
-XLN1 N1_ON N1_H PG_H PGB_H VCHIP VDIG VSS hadsece_sece_shift
-XLN2 N2_ON N2_H PG_H PGB_H VCHIP VDIG VSS hadsece_sece_shift
-XLHOLD HOLD HOLD_H PG_H PGB_H VCHIP VDIG VSS hadsece_sece_shift
+XLTG1 TG1_ON TG1_H OK_H OKB_H VCHIP VDIG VSS hadsece_sece_shift
+XLN1 N1_ON N1_H OK_H OKB_H VCHIP VDIG VSS hadsece_sece_shift
+XLN2 N2_ON N2_H OK_H OKB_H VCHIP VDIG VSS hadsece_sece_shift
+XLHOLD HOLD HOLD_H OK_H OKB_H VCHIP VDIG VSS hadsece_sece_shift
 
 * TG1 DRIVER
 XDT1 TG1_H T1 VCHIP VSS hadsece_sece_inv wp=4 wn=2
 XDT2 T1 T2 VCHIP VSS hadsece_sece_inv wp=16 wn=8
 XDT3 T2 T3 VCHIP VSS hadsece_sece_inv wp=50 wn=25
-XDT4 T3 TG1_G VCHIP VSS hadsece_sece_inv wp=160 wn=80
+XDT4 T3 TG1_G VCHIP VSS hadsece_sece_inv wp=320 wn=160
 
 * N1 DRIVER
-XDN1 N1_H U1 VCHIP VSS hadsece_sece_inv wp=4 wn=2
+* N1 also closes as soon as P2 has conducted and opened again, so LX2 is parked at
+* zero current instead of ringing on its pad capacitance until the end of COUNT.
+XDN1 N1_H DONE U1 VCHIP VSS hadsece_sece_nor wp=8 wn=2
+XDN1C U1 N1C_H VCHIP VSS hadsece_sece_inv wp=2 wn=1
 XDN2 U1 U2 VCHIP VSS hadsece_sece_inv wp=16 wn=8
 XDN3 U2 U3 VCHIP VSS hadsece_sece_inv wp=50 wn=25
 * N1 turns on hard but off in two steps. A fast path drops its gate to two
 * NMOS gate drops, above the Miller plateau at every corner, and a weak path
 * then lets LX2 rise at about 5 V/us, so the comparators have time to take over.
-XDN4P N1_G U3 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XDN4A N1_G U3 U4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN4B U4 U3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN4F N1_G U3 K1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDN4K K1 K1 K2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDN4L K2 K2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDN4P N1_G U3 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XDN4A N1_G U3 U4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN4B U4 U3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN4F N1_G U3 K1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDN4K K1 K1 K2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDN4L K2 K2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * N2 DRIVER
 XDM1 N2_H V1 VCHIP VSS hadsece_sece_inv wp=4 wn=2
@@ -134,6 +147,21 @@ XP2A P2CMP XFR P2B VCHIP VSS hadsece_sece_nand wp=2 wn=2
 XP2B P2B P2L VCHIP VSS hadsece_sece_inv wp=4 wn=2
 XP2C P2L W1 VCHIP VSS hadsece_sece_inv wp=12 wn=6
 XP2D W1 P2_G VCHIP VSS hadsece_sece_inv wp=50 wn=25
+
+* END OF TRANSFER
+* DLY falls as soon as P2 closes and rises again 40 to 120 ns after it opens. SEEN
+* remembers the fall on its capacitor until the transfer is disabled, and DONE is SEEN
+* with DLY high. SEEN is a dynamic node rather than a latch, because a latch here could
+* settle in its other state during the fast edges of the handover.
+XDLP DLY P2L VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDLN DLY P2L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLC DLY VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XDLI DLY DLYB VCHIP VSS hadsece_sece_inv wp=2 wn=1
+XSNP SEEN DLY VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNN SEEN XFRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCSN SEEN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XSNI SEEN SEENB VCHIP VSS hadsece_sece_inv wp=2 wn=1
+XSN3 SEENB DLYB DONE VCHIP VSS hadsece_sece_nor wp=4 wn=1
 
 * LX2 CLAMP ARMING
 * Inductor current can only flow once N1 has conducted, so the clamp is armed only
@@ -154,7 +182,7 @@ XARI2 ARM ARMD VCHIP VSS hadsece_sece_inv wp=2 wn=1
 * 50 mV above VSTORE, so that offset can never hold the clamp on against reverse current.
 * The 80 ohm on the drain side keeps LX2 above that trip point down to about 0.6 mA,
 * so the clamp does not chatter while the current is large.
-XCE1 N1_H P2L ARMD CLEN VCHIP VSS hadsece_sece_nor3 wp=6 wn=1
+XCE1 N1C_H P2L ARMD CLEN VCHIP VSS hadsece_sece_nor3 wp=6 wn=1
 XCE2 CLEN CLENB VCHIP VSS hadsece_sece_inv wp=2 wn=1
 XCCL VSTORE LX2 CLCMP CLEN CLENB IB VCHIP VSS hadsece_sece_comp wi=80
 XCLA CLCMP CLEN CLB VCHIP VSS hadsece_sece_nand wp=2 wn=2
@@ -163,8 +191,8 @@ XCLC CLL W2 VCHIP VSS hadsece_sece_inv wp=16 wn=8
 XCLD W2 CL_G VCHIP VSS hadsece_sece_inv wp=60 wn=30
 
 * SWITCHES
-XTG1 VREC TG1_G LX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 m=20  $ 2 mm for 1.1 ohm at V_REC = 0
-XN1 LX2 N1_G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 m=20
+XTG1 VREC TG1_G LX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 m=40  $ 4 mm for 0.55 ohm at V_REC = 0, for the residual with a 1% fast clock
+XN1 LX2 N1_G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 m=40
 XN2 LX1 N2_G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 m=10
 XP2 LX2 P2_G VSTORE VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 m=3  $ NMOS, so no p+ sits on LX2
 XRCL LX2 CLD VSS sky130_fd_pr__res_high_po w=5.73 l=3 m=3
@@ -175,10 +203,12 @@ cw_vrec VREC VSS 300f
 cw_lx1 LX1 VSS 300f
 cw_lx2 LX2 VSS 300f
 cw_vstore VSTORE VSS 300f
-cw_tg1g TG1_G VSS 100f
-cw_n1g N1_G VSS 100f
+cw_tg1g TG1_G VSS 200f
+cw_n1g N1_G VSS 200f
 cw_n2g N2_G VSS 60f
 cw_p2g P2_G VSS 40f
 cw_clg CL_G VSS 30f
 cw_ib IB VSS 50f
+cw_digb DIGB VSS 10f
+cw_done DONE VSS 5f
 .ends

@@ -1,0 +1,88 @@
+hadsece vdigloss: VDIG lost in the middle of the first extraction, switch gates and LX2 while it is absent
+
+.include $ROOT/spice/hadsece.spice
+.include $ROOT/bench/board.spice
+
+.param vstore0=1.2
+.param loss=4.264m
+.param back={loss+300u}
+.csparam vstore0={vstore0}
+.csparam loss={loss}
+.csparam back={back}
+.csparam dig_half={vdig/2}
+
+* CHANNEL
+xdut PA PB VREC VSTORE LX1 LX2 CLK CLK_REQ RST_N SECE_EN
++ COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 VCHIP VDIG 0 hadsece
+
+* BOARD
+* The SoC holds RST_N low while its own supply is gone, as a power-on reset would.
+xbeam PA PB beam_pzt freq=120 cp=30n vpoc=1.6
+xstore VSTORE cstore_top board_store
+xinductor LX1 LX2 board_inductor
+xsupply VCHIP VDIG board_supply_loss loss={loss} back={back}
+xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 VDIG
++ board_soc count=51 reset_low={loss} reset_high={back+20u}
+
+.include $ROOT/bench/channel_start.spice
+
+* ngspice drops its truncation tolerance from 7 to 1 once XSPICE parts are present, which
+* multiplies the time points at every clock edge. The channel benches restore the usual 7.
+.options xtrtol=7
+
+.control
+save v(xdut.xsece.tg1_g) v(xdut.xsece.n1_g) v(xdut.xsece.n2_g) v(xdut.xsece.p2_g)
++ v(vrec) v(lx1) v(lx2) v(vstore) v(vdig) v(xdut.hold_h) v(cstore_top)
+let t_stop=back+200u
+tran 2u $&t_stop 0 2u uic
+
+* STATE AT THE START
+meas tran vstore_start find v(cstore_top) at=0.1m
+let vstore_error_mv=abs(vstore_start-vstore0)*1000
+echo "vstore_start_v = $&vstore_start"
+echo "vstore_error_mv = $&vstore_error_mv"
+
+* LOSS INSIDE THE RING
+* The source of each NMOS switch is the lower of its two terminals.
+let tg1_source=(v(vrec)+v(lx1)-abs(v(vrec)-v(lx1)))/2
+let p2_source=(v(lx2)+v(vstore)-abs(v(lx2)-v(vstore)))/2
+let tg1_drive=v(xdut.xsece.tg1_g)-tg1_source
+let p2_drive=v(xdut.xsece.p2_g)-p2_source
+let t_before=loss-0.5u
+meas tran drive_before find tg1_drive at=$&t_before
+let loss_in_ring=drive_before gt 1
+echo "loss_in_ring = $&loss_in_ring"
+
+* SWITCHES OPEN WITHOUT VDIG
+let t_settled=loss+20u
+meas tran tg1_max max tg1_drive from=$&t_settled to=$&back
+meas tran n1_max max v(xdut.xsece.n1_g) from=$&t_settled to=$&back
+meas tran n2_max max v(xdut.xsece.n2_g) from=$&t_settled to=$&back
+meas tran p2_max max p2_drive from=$&t_settled to=$&back
+let gate_max=vecmax(tg1_max)
+if n1_max gt gate_max
+  let gate_max=n1_max
+end
+if n2_max gt gate_max
+  let gate_max=n2_max
+end
+if p2_max gt gate_max
+  let gate_max=p2_max
+end
+echo "gate_max_v = $&gate_max"
+meas tran hold_max max v(xdut.hold_h) from=$&t_settled to=$&back
+echo "hold_h_max_v = $&hold_max"
+meas tran t_dig_gone when v(vdig)=dig_half fall=1
+meas tran t_tg1_open when tg1_drive=0.3 fall=1 from=$&t_dig_gone
+let open_delay_us=(t_tg1_open-t_dig_gone)*1e6
+echo "open_delay_us = $&open_delay_us"
+
+* LX2 RANGE
+let t_after=back+100u
+meas tran lx2_peak max v(lx2) from=$&loss to=$&t_after
+meas tran lx2_low min v(lx2) from=$&loss to=$&t_after
+echo "lx2_peak_v = $&lx2_peak"
+echo "lx2_min_v = $&lx2_low"
+.endc
+
+.end
