@@ -131,21 +131,21 @@ Xmd1ap a1 y1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 
 Xmd1an a1 y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmd1bp b1 a1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmd1bn b1 a1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xmd1cp g1 b1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-Xmd1cn g1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xmd1cp g1 b1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+Xmd1cn g1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 Xmd2ap a2 y2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmd2an a2 y2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmd2bp b2 a2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmd2bn b2 a2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xmd2cp g2 b2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-Xmd2cn g2 b2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xmd2cp g2 b2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+Xmd2cn g2 b2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * SWITCHES
 * g1 closes PA to VREC and PB to VSS, g2 the other pair.
-Xmha PA g1 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ 2.5 mm for 1.25 ohm at VREC = 0
-Xmlb PB g1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1
-Xmhb PB g2 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1
-Xmla PA g2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1
+Xmha PA g1 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ 5 mm for about 0.6 ohm at VREC = 0, for the residual with a 1% fast clock at ss_cold
+Xmlb PB g1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
+Xmhb PB g2 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
+Xmla PA g2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
 
 * SUBSTRATE PNP
 * The driver drains on g1 and g2 forward-bias into their n-well if VCHIP falls faster than the
