@@ -62,21 +62,27 @@ Xibp2 lowd lowb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29
 Xibn2 lowd lowb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ARMED LATCH
-* Set while P1 conducts, cleared when VREC is back near zero. The set input is delayed by a
-* microsecond or two so that the trigger gate sees VM_H first when it rises.
+* armed is set only while VM_H is high and vmlateb, its slower inverse, is low, and cleared
+* when VREC is back near zero. A current-starved inverter keeps it in between. Its 6 nA
+* moves the 0.2 pF of armed by well under a volt in any time step, so neither a long step nor
+* a kick can set armed while VM_H is low, and the trigger gate never races the latch.
 Xvd1p vmlateb VM_H VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvd1n vmlateb VM_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvd2p vmlate vmlateb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvd2n vmlate vmlateb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcvd vmlateb VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xla1 arm1 lowd VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xla2 armed armedb arm1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xla3 armed lowd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xla4 armed armedb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlb1 arm2 vmlate VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlb2 armedb armed arm2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlb3 armedb vmlate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlb4 armedb armed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvhp vmhb VM_H VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvhn vmhb VM_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xas1 aset vmhb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xas2 armed vmlateb aset VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xar armed lowd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xca armed VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+Xaip armedb armed VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xain armedb armed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xak1 keepp IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xak2 armed armedb keepp VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xak3 armed armedb keepn VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xak4 keepn nkeep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xakb nkeep IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xakd nkeep nkeep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PEAK LATCH
 * rising is set once VREC is above the floor with no peak pending, and cleared near zero.
@@ -137,13 +143,12 @@ cw_floorx floorx VSS 5f
 cw_floorb floorb VSS 5f
 cw_low low VSS 5f
 cw_trig_h trig_h VSS 10f
+cw_vmhb vmhb VSS 5f
 * The latch nodes carry their own wire loads. Without them a latch can flip on a long time
-* step where the solver sees no charge move, which once set armed ahead of VM_H.
-cw_armed armed VSS 5f
+* step where the solver sees no charge move.
 cw_armedb armedb VSS 5f
 cw_rising rising VSS 5f
 cw_risingb risingb VSS 5f
 cw_peaked peaked VSS 5f
 cw_noneset noneset VSS 5f
-cw_vmlate vmlate VSS 5f
 .ends hadsece_pkd
