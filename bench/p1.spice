@@ -6,7 +6,9 @@ hadsece p1: active diode and detector over one half cycle of beam current from z
 .param cp=30n
 .param ipeak=36.2u
 .param vstore0=1.2
+.param tmax=2u
 .csparam vdd={vdd}
+.csparam tmax={tmax}
 .csparam vdig={vdig}
 
 * ACTIVE DIODE, DETECTOR AND BIAS
@@ -52,11 +54,9 @@ xsupply VCHIP VDIG board_supply
 
 .ic v(cstore_top)={vstore0} v(xstore.esr)={vstore0} v(VREC)=0
 
-* Steps are kept to 0.5 us. With 2 us steps the detector's bistable latches can flip on
-* trapezoidal ringing where VM_H rises inside one step, and TRIG then shows a false pulse.
 .control
 save v(VREC) v(VSTORE) v(VM_H) v(TRIG) v(HOLD_H) v.xstore.vmeter#branch
-tran 1u 4.5m 0 0.5u
+tran 1u 4.5m 0 $&tmax
 
 let half=0.5/120
 let quarter=0.25/120

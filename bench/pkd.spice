@@ -11,11 +11,13 @@ hadsece pkd: peak and zero-crossing detector on a rectified sine, then on a P1 c
 .param tvm={2*half+ton}
 .param tzc={3*half}
 .param tend={3*half+ton+0.5m}
+.param tmax=2u
 .csparam vdd={vdd}
 .csparam vdig={vdig}
 .csparam half={half}
 .csparam tvm={tvm}
 .csparam tend={tend}
+.csparam tmax={tmax}
 
 * DETECTOR AND BIAS
 xdut VREC VM_H TRIG VM IB_PKD VCHIP_PKD VDIG 0 hadsece_pkd
@@ -53,7 +55,7 @@ xsupply VCHIP VDIG board_supply
 
 .control
 save v(VREC) v(VM_H) v(TRIG) i(vmeter_pkd)
-tran 1u $&tend 0 2u
+tran 1u $&tend 0 $&tmax
 
 let mid_chip=vdd/2
 let mid_dig=vdig/2
@@ -98,7 +100,7 @@ echo "ichip_na = $&ichip_na"
 alterparam vpeak=0.5
 reset
 save v(TRIG)
-tran 1u $&half 0 2u
+tran 1u $&half 0 $&tmax
 * Vectors made by let belong to the plot of the first run, so they are made again here.
 let mid_dig=vdig/2
 let t_peak=half/2
