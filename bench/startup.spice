@@ -26,6 +26,7 @@ cpg pg_h 0 50f
 .control
 set num_threads=1
 save vchip pg_h i(vsense) i(vchip)
+set measure = "$ROOT/bench/measure"
 
 * A case that ends below 25 nA never started, so it reports its whole window after the ramp.
 
@@ -34,66 +35,48 @@ alterparam tramp=1m
 alterparam zero=0
 reset
 tran 2u 5m uic
-let ib = i(vsense)
-let n = length(ib)
-let ifinal = ib[n-1]
-let settle_signal = ib
-let settle_start = 1e-3
-let settle_floor = 25e-9
-source $ROOT/bench/measure/settle.ngs
-let settle = 1e3*settle_time
-let pgms = 1e3*vecmin(time + 1*(pg_h lt 0.5*vchip))
-let window = time ge (time[n-1] - 0.5e-3)
-let icore = -1e6*mean(i(vchip)*window)/mean(window)
-set r0_settle = "$&settle"
-let inano = 1e9*ifinal
-set r0_iout = "$&inano"
-set r0_icore = "$&icore"
-set r0_pg = "$&pgms"
+let bias_output = i(vsense)
+let bias_good = pg_h
+let bias_supply = vchip
+let bias_supply_current = i(vchip)
+let bias_start = 1e-3
+source $ROOT/bench/measure/bias_case.ngs
+set r0_settle = "$&bias_settle_ms"
+set r0_iout = "$&bias_iout_na"
+set r0_icore = "$&bias_icore_ua"
+set r0_pg = "$&bias_good_ms"
 
 * 100 MS RAMP
 alterparam tramp=100m
 alterparam zero=0
 reset
 tran 20u 104m uic
-let ib = i(vsense)
-let n = length(ib)
-let ifinal = ib[n-1]
-let settle_signal = ib
-let settle_start = 100e-3
-let settle_floor = 25e-9
-source $ROOT/bench/measure/settle.ngs
-let settle = 1e3*settle_time
-let pgms = 1e3*vecmin(time + 1*(pg_h lt 0.5*vchip))
-let window = time ge (time[n-1] - 0.5e-3)
-let icore = -1e6*mean(i(vchip)*window)/mean(window)
-set r1_settle = "$&settle"
-let inano = 1e9*ifinal
-set r1_iout = "$&inano"
-set r1_icore = "$&icore"
-set r1_pg = "$&pgms"
+let bias_output = i(vsense)
+let bias_good = pg_h
+let bias_supply = vchip
+let bias_supply_current = i(vchip)
+let bias_start = 100e-3
+source $ROOT/bench/measure/bias_case.ngs
+set r1_settle = "$&bias_settle_ms"
+set r1_iout = "$&bias_iout_na"
+set r1_icore = "$&bias_icore_ua"
+set r1_pg = "$&bias_good_ms"
 
 * ZERO-CURRENT STATE AT CONSTANT VCHIP
 alterparam tramp=1u
 alterparam zero=1
 reset
 tran 2u 4m uic
-let ib = i(vsense)
-let n = length(ib)
-let ifinal = ib[n-1]
-let settle_signal = ib
-let settle_start = 0
-let settle_floor = 25e-9
-source $ROOT/bench/measure/settle.ngs
-let settle = 1e3*settle_time
-let pgms = 1e3*vecmin(time + 1*(pg_h lt 0.5*vchip))
-let window = time ge (time[n-1] - 0.5e-3)
-let icore = -1e6*mean(i(vchip)*window)/mean(window)
-set r2_settle = "$&settle"
-let inano = 1e9*ifinal
-set r2_iout = "$&inano"
-set r2_icore = "$&icore"
-set r2_pg = "$&pgms"
+let bias_output = i(vsense)
+let bias_good = pg_h
+let bias_supply = vchip
+let bias_supply_current = i(vchip)
+let bias_start = 0
+source $ROOT/bench/measure/bias_case.ngs
+set r2_settle = "$&bias_settle_ms"
+set r2_iout = "$&bias_iout_na"
+set r2_icore = "$&bias_icore_ua"
+set r2_pg = "$&bias_good_ms"
 
 echo "settle_ms = $r0_settle"
 echo "slow_ramp_ms = $r1_settle"

@@ -51,4 +51,27 @@ test settle-missing {a missing input signal gives no figure} {
     catch {figure settle_missing settle_ms}
 } 1
 
+# BIAS START-UP CASE
+test bias-settle {settles 0.36 ms after a ramp ending at 1 ms} {
+    near [figure bias_known bias_settle_ms] 0.36 0.02
+} 1
+test bias-good {PG_H rises at 2.2 ms and falls at 3.3 ms, and the rise counts} {
+    near [figure bias_known bias_good_ms] 2.205 0.01
+} 1
+test bias-core {the mean over the last 0.5 ms, 2 uA after 5 uA} {
+    near [figure bias_known bias_icore_ua] 2.0 0.05
+} 1
+test bias-output {the final output current} {
+    near [figure bias_known bias_iout_na] 50 0.5
+} 1
+test bias-never-good {PG_H below half of V_CHIP reads as never} {
+    figure bias_never_good bias_good_ms
+} 1000
+test bias-missing {a missing PG_H gives no figure} {
+    catch {figure bias_missing bias_good_ms}
+} 1
+test bias-constant {a single V_CHIP value gives no figure} {
+    catch {figure bias_constant bias_good_ms}
+} 1
+
 cleanupTests
