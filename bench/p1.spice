@@ -4,8 +4,12 @@ hadsece p1: active diode and detector over one half cycle of beam current from z
 
 .param freq=120
 .param cp=30n
-.param ipeak=36.2u
+.param vpoc=1.6
+.param ipeak={6.283185*freq*cp*vpoc}
 .param vstore0=1.2
+.param tstop={0.54/freq}
+.csparam freq={freq}
+.csparam tstop={tstop}
 .csparam vdd={vdd}
 .csparam vdig={vdig}
 
@@ -26,12 +30,13 @@ cw_vm VM 0 0.1p
 cw_hold_h HOLD_H 0 0.2p
 
 * EXTRACTION
-* HOLD_H rises 94 us after the current zero, about 4 us after TRIG at every corner, and stays
-* high for 26 us as for a count of 51. A bench switch to a 40 mV source takes VREC down
-* meanwhile, so that the release finds VREC far below VSTORE, as after a real extraction.
+* HOLD_H rises 94 us after the current zero at 120 Hz, scaled with the period so that it
+* follows TRIG from 90 to 160 Hz at every corner, and stays high for 26 us as for a count of
+* 51. A bench switch to a 40 mV source takes VREC down meanwhile, so that the release finds
+* VREC far below VSTORE, as after a real extraction.
 * The pulse is timed rather than taken from TRIG, because an XSPICE bridge on TRIG shifts the
 * time steps enough to move the detector's decision at the turn-on of P1.
-.param hold_start=94u
+.param hold_start={0.01128/freq}
 .param hold_width=26u
 vhold hold_drive 0 pwl(0 0 {0.5/freq+hold_start} 0 {0.5/freq+hold_start+10n} {vdd}
 + {0.5/freq+hold_start+hold_width} {vdd} {0.5/freq+hold_start+hold_width+10n} 0)
@@ -56,10 +61,10 @@ xsupply VCHIP VDIG board_supply
 * trapezoidal ringing where VM_H rises inside one step, and TRIG then shows a false pulse.
 .control
 save v(VREC) v(VSTORE) v(VM_H) v(TRIG) v(HOLD_H) v.xstore.vmeter#branch
-tran 1u 4.5m 0 0.5u
+tran 1u $&tstop 0 0.5u
 
-let half=0.5/120
-let quarter=0.25/120
+let half=0.5/freq
+let quarter=0.25/freq
 
 * TURN-ONS
 let edge_signal=v(VM_H) gt vdd/2
@@ -76,11 +81,11 @@ echo "drop_mv = $&drop_mv"
 
 * CHARGE
 let istore=v.xstore.vmeter#branch
-meas tran charge integ istore from=0 to=4.5m
+meas tran charge integ istore from=0 to=$&tstop
 let charge_nc=charge*1e9
 echo "charge_nc = $&charge_nc"
 let ireturn=-istore*(istore lt 0)
-meas tran returned integ ireturn from=$&half to=4.5m
+meas tran returned integ ireturn from=$&half to=$&tstop
 let reverse_nc=returned*1e9
 echo "reverse_nc = $&reverse_nc"
 

@@ -4,6 +4,8 @@
 Xmpb IB IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp1a load IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp1b load IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp1c load IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp1d load IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp2 ref IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp3a sink IB sink1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units in series for a quarter
 Xmp3b sink1 IB sink2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -24,38 +26,41 @@ Xmx gate idle load VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd
 
 * COMMON-GATE STAGE
 * The VREC device is 1.2 times wider per unit current, which sets VREC - VSTORE near +7 mV
-* at balance. Both are 200 um2 or more for 0.7 mV sigma of the pair.
-Xm1 stage ref VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=48 L=10 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* at balance. Both are 200 um2 or more for 0.7 mV sigma of the pair. The stage runs at four
+* units (200 nA), because the gate must slew about 1.4 V at turn-on with V_STORE at 1.5 V.
+Xm1 stage ref VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=96 L=10 ad=27.84 as=27.84 pd=192.58 ps=192.58
 Xm2 ref ref VSTORE VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * RETURN SINKS
 * The common-gate currents flow from VCHIP into VREC and VSTORE, so matched sinks take them
-* back out. The VREC sink is about 1.2 times larger so that the block never feeds VREC
+* back out. The VREC sink is about 1.1 times larger so that the block never feeds VREC
 * while the stage runs.
 Xmns sink sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmne VREC enable recsink VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmnr recsink sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnr recsink sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnv VSTORE sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOOP COMPENSATION
-* The beam node is an integrator of its own (Cp), so the gate node needs a zero: 12 Mohm in
-* series with 7.2 pF.
+* The beam node is an integrator of its own (Cp), so the gate node needs a zero: 8 Mohm in
+* series with 5.4 pF.
 Xrz0 gate rz1 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
 Xrz1 rz1 rz2 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
 Xrz2 rz2 rz3 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
-Xrz3 rz3 rz4 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
-Xrz4 rz4 rz5 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
-Xrz5 rz5 comp VSS sky130_fd_pr__res_high_po W=0.35 L=2150
-Xcc comp VSS sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+Xrz3 rz3 comp VSS sky130_fd_pr__res_high_po W=0.35 L=2150
+Xcc0 comp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcc1 comp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcc2 comp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * PASS DEVICE P1
-* NMOS because its gate can reach VCHIP: 0.5 V of overdrive at ss_cold against under 0.1 V for a PMOS.
-XP1 VREC gate VSTORE VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ W/L 80, regulates to 40 uA at ss_cold
+* NMOS because its gate can reach VCHIP. At V_STORE 1.5 V and ss_cold the body effect leaves
+* it under 0.1 V of overdrive, so it is four rows of W = 40 um: at 80 uA one row needed the
+* gate at VCHIP and still dropped 22 mV, and four rows keep the gate in regulation.
+XP1 VREC gate VSTORE VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * CONDUCTION SENSE
 * A 1/40 replica of P1 against 6 nA pulls sense down to VSTORE once P1 carries a few tens of
 * nA. Sense is then read from VCHIP by a PMOS, because its low level can reach 1.5 V.
-Xmr sense gate VSTORE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmr sense gate VSTORE VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmd1 conduct sense VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmd2 conduct sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xi1p conductb conduct VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,11 +86,4 @@ Xsp stage runb gate VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29
 Xmhg gate HOLD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmpg gate pgb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw_gate gate VSS 20f
-cw_stage stage VSS 5f
-cw_ref ref VSS 10f
-cw_sense sense VSS 5f
-cw_conduct conduct VSS 5f
-cw_idle idle VSS 5f
 .ends hadsece_diode
