@@ -91,37 +91,37 @@ proc resistor {l nx} {
 # track. Nets that reach more than one channel are joined by metal2 spines right of the rows.
 set rows {
     {p {
-        {dummy 16 16 1}
-        {Xmpb 16 16 1 IB IB VCHIP} {Xmp1a 16 16 1 load IB VCHIP} {Xmp1b 16 16 1 load IB VCHIP}
-        {Xmp2 16 16 1 ref IB VCHIP}
-        {Xmp1c 16 16 1 load IB VCHIP} {Xmp1d 16 16 1 load IB VCHIP}
         {Xmp3a 16 16 1 sink IB sink1} {Xmp3b 16 16 1 sink1 IB sink2}
         {Xmp3c 16 16 1 sink2 IB sink3} {Xmp3d 16 16 1 sink3 IB VCHIP}
-        {dummy 16 16 1}
+        {Xisp 2 16 1 starvep IB VCHIP} {Xmp5 2 16 1 idle IB VCHIP}
     }}
     {p {
-        {Xmp4 2 16 1 sense IB VCHIP} {Xmp5 2 16 1 idle IB VCHIP} {Xisp 2 16 1 starvep IB VCHIP}
+        {Xmp1a 16 16 1 load IB VCHIP} {Xmp1b 16 16 1 load IB VCHIP} {Xmpb 16 16 1 IB IB VCHIP}
+        {Xmp2 16 16 1 ref IB VCHIP} {Xmp1c 16 16 1 load IB VCHIP} {Xmp1d 16 16 1 load IB VCHIP}
+    }}
+    {p {
         {Xiep 1 1 1 enable idle starvep} {Xmx 4 1 1 gate idle load}
-        {Xmd1 1 2 1 conduct sense VCHIP} {Xi1p 1 4 1 conductb conduct VCHIP}
-        {Xi2p 2 0.5 1 VM_H conductb VCHIP} {Xipp 1 0.5 1 pgb PG_H VCHIP}
-        {Xrnp1 2 0.5 1 runp HOLD_H VCHIP} {Xrnp2 2 0.5 1 run pgb runp}
+        {Xipp 1 0.5 1 pgb PG_H VCHIP} {Xrnp1 2 0.5 1 runp HOLD_H VCHIP} {Xrnp2 2 0.5 1 run pgb runp}
         {Xrbp 1 0.5 1 runb run VCHIP} {Xsp 1 0.5 1 stage runb gate}
+        {Xi2p 2 0.5 1 VM_H conductb VCHIP} {Xi1p 1 4 1 conductb conduct VCHIP}
+        {Xmd1 1 2 1 conduct sense VCHIP} {Xmp4 2 16 1 sense IB VCHIP}
+    }}
+    {n {
+        {Xmd 10 1 1 idle VREC VSS} {Xmne 4 1 1 VREC enable recsink} {Xien 1 1 1 enable idle starven}
+        {Xisn 2 8 1 starven sink VSS}
+        {Xipn 1 0.5 1 pgb PG_H VSS} {Xrnn1 1 0.5 1 run HOLD_H VSS} {Xrnn2 1 0.5 1 run pgb VSS}
+        {Xrbn 1 0.5 1 runb run VSS} {Xsn 1 0.5 1 stage run gate}
+        {Xmhg 1 0.5 1 gate HOLD_H VSS} {Xmpg 1 0.5 1 gate pgb VSS}
+        {Xi2n 1 0.5 1 VM_H conductb VSS} {Xi1n 1 4 1 conductb conduct VSS}
+        {Xmd2 2 8 1 conduct sink VSS} {Xmr 4 0.5 1 sense gate VSTORE}
+    }}
+    {n {
+        {Xmnr 2 8 18 recsink sink VSS} {Xmnv 2 8 4 VSTORE sink VSS} {Xmns 2 8 1 sink sink VSS}
     }}
     {n {
         {dummy 4 10 1}
         {Xm1 4 10 12 stage ref VREC} {Xm2 4 10 5 ref ref VSTORE} {Xm1 4 10 12 stage ref VREC}
         {dummy 4 10 1}
-    }}
-    {n {
-        {Xmns 2 8 1 sink sink VSS} {Xmnr 2 8 18 recsink sink VSS} {Xmnv 2 8 4 VSTORE sink VSS}
-        {Xisn 2 8 1 starven sink VSS} {Xmd2 2 8 1 conduct sink VSS}
-    }}
-    {n {
-        {Xmd 10 1 1 idle VREC VSS} {Xmne 4 1 1 VREC enable recsink} {Xien 1 1 1 enable idle starven}
-        {Xi1n 1 4 1 conductb conduct VSS} {Xi2n 1 0.5 1 VM_H conductb VSS}
-        {Xipn 1 0.5 1 pgb PG_H VSS} {Xrnn1 1 0.5 1 run HOLD_H VSS} {Xrnn2 1 0.5 1 run pgb VSS}
-        {Xrbn 1 0.5 1 runb run VSS} {Xsn 1 0.5 1 stage run gate}
-        {Xmhg 1 0.5 1 gate HOLD_H VSS} {Xmpg 1 0.5 1 gate pgb VSS} {Xmr 4 0.5 1 sense gate VSTORE}
     }}
     {n {
         {XP1 4 0.5 10 VREC gate VSTORE} {XP1 4 0.5 10 VREC gate VSTORE}
@@ -161,6 +161,30 @@ foreach row $rows {
     incr index
 }
 
+# ROW WIDTHS
+# Rows are aligned on the right, next to the spines, and the conduction sense sits at the right
+# end of its rows: its nets move on a few nA, so their wires are kept short.
+proc cell_of {type device} {
+    if {$type eq "r"} {
+        lassign $device name l nx
+        return [resistor $l $nx]
+    }
+    lassign $device name w l nf
+    return [mos $type $w $l $nf]
+}
+
+set right 0
+foreach row $rows {
+    lassign $row type devices
+    set gap [expr {$type eq "r" ? 1.0 : 0.4}]
+    set width [expr {-$gap}]
+    foreach device $devices {
+        lassign [dict get [cell_of $type $device] ring] rx1 ry1 rx2 ry2
+        set width [expr {$width + $rx2 - $rx1 + $gap}]
+    }
+    set right [expr {max($right, $width)}]
+}
+
 # PLACEMENT
 set y 0
 proc channel {key} {
@@ -174,7 +198,6 @@ proc channel {key} {
 }
 
 set taps {}
-set right 0
 set count 0
 set index 0
 foreach row $rows {
@@ -183,26 +206,24 @@ foreach row $rows {
     channel "$index above"
     set top [expr {$y - 1.0}]
 
+    set gap [expr {$type eq "r" ? 1.0 : 0.4}]
+    set width [expr {-$gap}]
+    foreach device $devices {
+        lassign [dict get [cell_of $type $device] ring] rx1 ry1 rx2 ry2
+        set width [expr {$width + $rx2 - $rx1 + $gap}]
+    }
     set placed {}
     set height 0
-    set x 0
-    set gap [expr {$type eq "r" ? 1.0 : 0.4}]
+    set left [expr {$right - $width}]
+    set x $left
     foreach device $devices {
-        if {$type eq "r"} {
-            lassign $device name l nx a b
-            set cell [resistor $l $nx]
-        } else {
-            lassign $device name w l nf d g s
-            set cell [mos $type $w $l $nf]
-        }
+        set cell [cell_of $type $device]
         lassign [dict get $cell ring] rx1 ry1 rx2 ry2
         lappend placed [list $device $cell [expr {$x - $rx1}] $ry1]
         set height [expr {max($height, $ry2 - $ry1)}]
         set x [expr {$x + $rx2 - $rx1 + $gap}]
     }
-    set width [expr {$x - $gap}]
     set bottom [expr {$top - $height}]
-    set right [expr {max($right, $width)}]
 
     foreach item $placed {
         lassign $item device cell cx ry1
@@ -245,9 +266,9 @@ foreach row $rows {
     }
 
     # body rail along the ring bottoms, and one n-well over a PMOS row
-    rect metal1 0 [expr {$bottom+0.03}] [expr {$width+1.5}] [expr {$bottom+0.26}]
-    lappend taps [list $body [expr {$width+1.0}] [expr {$bottom+0.145}] "$index below"]
-    if {$type eq "p"} {rect nwell -0.33 [expr {$bottom-0.33}] [expr {$width+0.33}] [expr {$top+0.33}]}
+    rect metal1 $left [expr {$bottom+0.03}] [expr {$right+1.5}] [expr {$bottom+0.26}]
+    lappend taps [list $body [expr {$right+1.0}] [expr {$bottom+0.145}] "$index below"]
+    if {$type eq "p"} {rect nwell [expr {$left-0.33}] [expr {$bottom-0.33}] [expr {$right+0.33}] [expr {$top+0.33}]}
 
     set y [expr {$bottom - 0.5}]
     channel "$index below"
@@ -266,7 +287,7 @@ set capy [expr {$y - 20.0}]
 set captop [expr {$capy + 17.0}]
 set capfloor [expr {$capy - 17.0}]
 for {set unit 0} {$unit < 3} {incr unit} {
-    set capx [expr {18.0 + 36.0*$unit}]
+    set capx [expr {$right - 18.0 - 36.0*$unit}]
     box values 0 0 0 0
     getcell $mim 0 child 0 0 parent [um $capx] [um $capy]
     identify Xcc$unit
@@ -282,7 +303,10 @@ foreach key [array names track] {
 }
 set ports {VREC VSTORE VM_H HOLD_H PG_H IB VCHIP VSS}
 set x [expr {$right + 3.0}]
-foreach net [lsort [array names levels]] {
+set quiet {sense conduct conductb VM_H gate stage run runb}
+set order [concat $quiet [lsort [lmap net [array names levels] {expr {$net in $quiet ? [continue] : $net}}]]]
+foreach net $order {
+    if {![info exists levels($net)]} continue
     if {[llength $levels($net)] < 2 && $net ni [concat $ports comp run runb stage gate]} continue
     set ys $levels($net)
     if {$net eq "comp"} {lappend ys [expr {$captop}]}
@@ -298,10 +322,10 @@ set edge $x
 
 # capacitor plates to their spines
 lassign $spine(comp) cx
-rect metal4 15.0 [expr {$captop-0.5}] [expr {$cx+0.4}] [expr {$captop+0.5}]
+rect metal4 [expr {$right-93.0}] [expr {$captop-0.5}] [expr {$cx+0.4}] [expr {$captop+0.5}]
 via3 $cx $captop
 lassign $spine(VSS) vx
-rect metal3 15.0 [expr {$capfloor-0.5}] [expr {$vx+0.25}] [expr {$capfloor+0.5}]
+rect metal3 [expr {$right-93.0}] [expr {$capfloor-0.5}] [expr {$vx+0.25}] [expr {$capfloor+0.5}]
 
 # TRACKS AND DROPS
 # A gate's via sits on a tab above its pad, because a via on the pad itself comes within
