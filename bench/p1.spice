@@ -30,13 +30,13 @@ cw_vm VM 0 0.1p
 cw_hold_h HOLD_H 0 0.2p
 
 * EXTRACTION
-* HOLD_H rises 94 us after the current zero at 120 Hz, scaled with the period so that it
-* follows TRIG from 90 to 160 Hz at every corner, and stays high for 26 us as for a count of
-* 51. A bench switch to a 40 mV source takes VREC down meanwhile, so that the release finds
-* VREC far below VSTORE, as after a real extraction.
+* HOLD_H rises 150 us after the current zero, the latest TRIG that p1_trigger_after_zero
+* allows, and stays high for 26 us as for a count of 51. A bench switch to a 40 mV source
+* takes VREC down meanwhile, so that the release finds VREC far below VSTORE, as after a real
+* extraction.
 * The pulse is timed rather than taken from TRIG, because an XSPICE bridge on TRIG shifts the
 * time steps enough to move the detector's decision at the turn-on of P1.
-.param hold_start={0.01128/freq}
+.param hold_start=150u
 .param hold_width=26u
 vhold hold_drive 0 pwl(0 0 {0.5/freq+hold_start} 0 {0.5/freq+hold_start+10n} {vdd}
 + {0.5/freq+hold_start+hold_width} {vdd} {0.5/freq+hold_start+hold_width+10n} 0)
