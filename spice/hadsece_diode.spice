@@ -42,7 +42,7 @@ Xmnv VSTORE sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 m=4 ad=0.58 as=0.5
 
 * LOOP COMPENSATION
 * The beam node is an integrator of its own (Cp), so the gate node needs a zero: 8 Mohm in
-* series with 5.4 pF.
+* series with 5.5 pF.
 Xrz0 gate rz1 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
 Xrz1 rz1 rz2 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
 Xrz2 rz2 rz3 VSS sky130_fd_pr__res_high_po W=0.35 L=2150
