@@ -3,7 +3,7 @@
 
 set folder build/layout
 set top hadsece_diode
-set width 900
+set width 700
 
 # LAYER COLOURS
 proc colour {layer} {

@@ -1,5 +1,5 @@
 load hadsece_diode
-set made {}
+set made {}  ;# generated device cells, written beside the top cell
 
 # GEOMETRY
 proc um {value} {return [format %.3fum [expr {round($value*200)/200.0}]]}
@@ -86,9 +86,11 @@ proc resistor {l nx} {
 }
 
 # FLOORPLAN
-# Rows run left to right with their rings 0.4 um apart (resistors 1 um, for the HV implant). Gates rise to a channel above their
-# row and every other terminal drops to a channel below it, where each net has its own metal3
-# track. Nets that reach more than one channel are joined by metal2 spines right of the rows.
+# Rows run left to right with their rings 0.4 um apart (resistors 1 um, for the HV implant).
+# Gates rise to a channel above their row and every other terminal drops to a channel below it,
+# where each net has its own metal3 track. Nets that reach more than one channel are joined by
+# metal2 spines right of the rows. The common-gate pair takes two rows, each with Xm2 between
+# the halves of Xm1 and a dummy at either end.
 set rows {
     {p {
         {Xmp3a 16 16 1 sink IB sink1} {Xmp3b 16 16 1 sink1 IB sink2}
@@ -116,11 +118,19 @@ set rows {
         {Xmd2 2 8 1 conduct sink VSS} {Xmr 4 0.5 1 sense gate VSTORE}
     }}
     {n {
-        {Xmnr 2 8 18 recsink sink VSS} {Xmnv 2 8 4 VSTORE sink VSS} {Xmns 2 8 1 sink sink VSS}
+        {Xmnr 2 8 9 recsink sink VSS} {Xmnv 2 8 4 VSTORE sink VSS}
+    }}
+    {n {
+        {Xmnr 2 8 9 recsink sink VSS} {Xmns 2 8 1 sink sink VSS}
     }}
     {n {
         {dummy 4 10 1}
-        {Xm1 4 10 12 stage ref VREC} {Xm2 4 10 5 ref ref VSTORE} {Xm1 4 10 12 stage ref VREC}
+        {Xm1 4 10 6 stage ref VREC} {Xm2 4 10 3 ref ref VSTORE} {Xm1 4 10 6 stage ref VREC}
+        {dummy 4 10 1}
+    }}
+    {n {
+        {dummy 4 10 1}
+        {Xm1 4 10 6 stage ref VREC} {Xm2 4 10 2 ref ref VSTORE} {Xm1 4 10 6 stage ref VREC}
         {dummy 4 10 1}
     }}
     {n {
@@ -248,7 +258,8 @@ foreach row $rows {
         lassign $device name w l nf d g s
         if {$name eq "dummy"} {set d $body; set g $body; set s $body}
 
-        # gate pads joined in metal1
+        # Gate pads are joined in metal1, and the gate's via sits on a tab above them, because a
+        # via on a pad itself comes within 0.14 um of the drain and source columns.
         lassign [bounds [dict get $cell pads]] gx1 gy1 gx2 gy2
         rect metal1 [expr {$cx+$gx1-0.06}] [expr {$cy+$gy1-0.03}] [expr {$cx+$gx2+0.06}] [expr {$cy+$gy2+0.03}]
         set gx [expr {$cx + ($gx1 + [lindex [dict get $cell pads] 0 2])/2}]
@@ -303,10 +314,12 @@ foreach key [array names track] {
 }
 set ports {VREC VSTORE VM_H HOLD_H PG_H IB VCHIP VSS}
 set x [expr {$right + 3.0}]
-set quiet {sense conduct conductb VM_H gate stage run runb}
-set order [concat $quiet [lsort [lmap net [array names levels] {expr {$net in $quiet ? [continue] : $net}}]]]
+set quiet {sense conduct conductb VM_H gate stage run runb}  ;# nearest the rows
+set order $quiet
+foreach net [lsort [array names levels]] {
+    if {$net ni $quiet} {lappend order $net}
+}
 foreach net $order {
-    if {![info exists levels($net)]} continue
     if {[llength $levels($net)] < 2 && $net ni [concat $ports comp run runb stage gate]} continue
     set ys $levels($net)
     if {$net eq "comp"} {lappend ys [expr {$captop}]}
@@ -318,7 +331,6 @@ foreach net $order {
     set spine($net) [list $x $y1 $y2]
     set x [expr {$x + 1.2}]
 }
-set edge $x
 
 # capacitor plates to their spines
 lassign $spine(comp) cx
@@ -328,8 +340,6 @@ lassign $spine(VSS) vx
 rect metal3 [expr {$right-93.0}] [expr {$capfloor-0.5}] [expr {$vx+0.25}] [expr {$capfloor+0.5}]
 
 # TRACKS AND DROPS
-# A gate's via sits on a tab above its pad, because a via on the pad itself comes within
-# 0.14 um of the drain and source columns.
 foreach tap $taps {
     lassign $tap net x y channel kind
     set level $track($channel,$net)
