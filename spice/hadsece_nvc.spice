@@ -57,41 +57,16 @@ Xmo2p c cb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd
 Xmo2n c cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HYSTERESIS
-* About 0.3 nA into p1b while c is high gives 0.2 to 0.3 mV of hysteresis. It keeps the charge
-* that a swap injects into PA and PB from making the output chatter on a slow crossing.
+* About 1.5 nA into the mirror diode d3 while c is high gives the hysteresis at the input, divided
+* by the gain of the two preamplifiers. It keeps the charge that a swap injects into PA and PB
+* from making the output chatter on a slow crossing.
 Xmhy1 hs IB hy1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy2 hy1 IB hy2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy3 hy2 IB hy3 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy4 hy3 IB hy4 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy5 hy4 IB hy5 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy6 hy5 IB hy6 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy7 hy6 IB hy7 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy8 hy7 IB hy8 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy9 hy8 IB hy9 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy10 hy9 IB hy10 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy11 hy10 IB hy11 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy12 hy11 IB hy12 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy13 hy12 IB hy13 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy14 hy13 IB hy14 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy15 hy14 IB hy15 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy16 hy15 IB hy16 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy17 hy16 IB hy17 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy18 hy17 IB hy18 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy19 hy18 IB hy19 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy20 hy19 IB hy20 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy21 hy20 IB hy21 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy22 hy21 IB hy22 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy23 hy22 IB hy23 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy24 hy23 IB hy24 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy25 hy24 IB hy25 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy26 hy25 IB hy26 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy27 hy26 IB hy27 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy28 hy27 IB hy28 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy29 hy28 IB hy29 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy30 hy29 IB hy30 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy31 hy30 IB hy31 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy32 hy31 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhsw p1b cb hs VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmhy6 hy5 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmhsw d3 cb hs VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD LATCH
 * c is high while PA is above PB. The latch is transparent while HOLD_H is low.
@@ -131,21 +106,21 @@ Xmd1ap a1 y1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 
 Xmd1an a1 y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmd1bp b1 a1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmd1bn b1 a1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xmd1cp g1 b1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-Xmd1cn g1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xmd1cp g1 b1 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+Xmd1cn g1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 Xmd2ap a2 y2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmd2an a2 y2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmd2bp b2 a2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmd2bn b2 a2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xmd2cp g2 b2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-Xmd2cn g2 b2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xmd2cp g2 b2 VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+Xmd2cn g2 b2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * SWITCHES
 * g1 closes PA to VREC and PB to VSS, g2 the other pair.
-Xmha PA g1 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ 2.5 mm for 1.25 ohm at VREC = 0
-Xmlb PB g1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1
-Xmhb PB g2 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1
-Xmla PA g2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as=75.4 pd=514.5 ps=535.1
+Xmha PA g1 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ 5 mm for about 0.6 ohm at VREC = 0
+Xmlb PB g1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
+Xmhb PB g2 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
+Xmla PA g2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
 
 * SUBSTRATE PNP
 * The driver drains on g1 and g2 forward-bias into their n-well if VCHIP falls faster than the
@@ -153,10 +128,4 @@ Xmla PA g2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=5 ad=72.5 as
 Xq1 VSS VCHIP g1 sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xq2 VSS VCHIP g2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* WIRE LOADS
-cw_g1 g1 VSS 200f
-cw_g2 g2 VSS 200f
-cw_pa PA VSS 300f
-cw_pb PB VSS 300f
-cw_vrec VREC VSS 300f
 .ends hadsece_nvc
