@@ -299,13 +299,14 @@ lassign [dict get $switch gate] gx1 gy1 gx2 gy2
 lassign [lindex $columns 0] cx1 cy1 cx2 cy2
 set middle [expr {($cy1 + $cy2)/2}]
 
-set left0 9.5                                      ;# ring of the left blocks
+# The buses are 30 um wide, so each adds about 0.06 ohm to its switch path.
+set left0 33.5                                     ;# ring of the left blocks
 set left1 [expr {$left0 + $blockwidth}]
-set right0 [expr {$left1 + 7.5}]                   ;# ring of the right blocks
+set right0 [expr {$left1 + 31.5}]                  ;# ring of the right blocks
 set right1 [expr {$right0 + $blockwidth}]
 set vss0 [expr {$right1 + 3.5}]
-set vss1 [expr {$right1 + 9.5}]
-set gatex [dict create mha 7.0 mhb 8.2 mla [expr {$right1 + 1.3}] mlb [expr {$right1 + 2.5}]]
+set vss1 [expr {$right1 + 33.5}]
+set gatex [dict create mha [expr {$left0 - 2.5}] mhb [expr {$left0 - 1.3}] mla [expr {$right1 + 1.3}] mlb [expr {$right1 + 2.5}]]
 set top [expr {$linkbottom - 1.0}]
 set boundary [expr {$top - $rows*$pitch - 0.145}] ;# between the upper and the lower blocks
 set floor [expr {$top - 2*$rows*$pitch - 0.29}]
@@ -366,7 +367,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # buses
 set mid0 [expr {$left1 + 0.3}]
 set mid1 [expr {$right0 - 0.3}]
-rect metal3 0 $floor 6.0 $top
+rect metal3 0 $floor 30.0 $top
 rect metal3 $vss0 $floor $vss1 $top
 rect metal3 $mid0 [expr {$boundary + 0.3}] $mid1 $top
 rect metal3 $mid0 $floor $mid1 [expr {$boundary - 0.3}]
@@ -436,8 +437,8 @@ foreach net {PA PB VREC HOLD_H PG_H IB VCHIP VSS} {
     switch $net {
         PA {set area [list $mid0 [expr {$top - 3}] $mid1 [expr {$top - 1}]]; set layer metal3}
         PB {set area [list $mid0 [expr {$floor + 1}] $mid1 [expr {$floor + 3}]]; set layer metal3}
-        VREC {set area [list 0 [expr {$floor + 1}] 6.0 [expr {$floor + 3}]]; set layer metal3}
-        VSS {set area [list $vss0 [expr {$floor + 1}] $vss1 [expr {$floor + 3}]]; set layer metal3}
+        VREC {set area [list 0 [expr {$boundary - 1}] 30.0 [expr {$boundary + 1}]]; set layer metal3}
+        VSS {set area [list $vss0 [expr {$boundary - 1}] $vss1 [expr {$boundary + 1}]]; set layer metal3}
         default {
             lassign [dict get $spines $net] x y1 y2
             set area [list [expr {$x-0.25}] [expr {$y2-1.0}] [expr {$x+0.25}] $y2]
