@@ -76,9 +76,10 @@ proc mos {type w l nf} {
 }
 
 # PLACEMENT AND BUSES
-# A row holds devices of one type with their rings bottom-aligned 0.4 um apart, under one well. Sources and drains drop in metal2 to a channel below the row, gates rise to a
-# channel above it, and every net in a channel runs on its own metal3 track. Nets in more than one
-# channel are joined by metal2 spines to the right of the rows.
+# A row holds devices of one type with their rings bottom-aligned 0.4 um apart, under one well.
+# Sources and drains drop in metal2 to a channel below the row, gates rise to a channel above it,
+# and every net in a channel runs on its own metal3 track. Nets in more than one channel are
+# joined by metal2 spines to the right of the rows.
 set layout {}
 set count 0
 
