@@ -79,7 +79,8 @@ proc mos {type w l nf} {
 # A row holds devices of one type with their rings bottom-aligned 0.4 um apart, under one well.
 # Sources and drains drop in metal2 to a channel below the row, gates rise to a channel above it,
 # and every net in a channel runs on its own metal3 track. Nets in more than one channel are
-# joined by metal2 spines to the right of the rows.
+# joined by metal2 spines to the left of the rows, where the slow comparator nodes start, so
+# their tracks stay short.
 set layout {}
 set count 0
 
@@ -122,11 +123,11 @@ foreach unit {a b b a a b b a a b b a} {
 }
 row p [concat {{dummy 20 10 1}} $first {{dummy 20 10 1}}]
 
-set second {{dummy 8 8 1}}
-foreach unit {a b b a} {lappend second [list Xmi2$unit 8 8 1 p2$unit p1$unit t2]}
-lappend second {dummy 8 8 1} {dummy 4 4 1}
+set second {{Xmcl 1 1 1 VSS VSS o3} {Xmk3a 1 1 1 o3 VSS k3a} {Xmk3b 1 1 1 d3 VSS k3b} {dummy 4 4 1}}
 foreach unit {a b b a} {lappend second [list Xmi3$unit 4 4 1 k3$unit p2$unit t3]}
-lappend second {dummy 4 4 1} {Xmk3a 1 1 1 o3 VSS k3a} {Xmk3b 1 1 1 d3 VSS k3b} {Xmcl 1 1 1 VSS VSS o3}
+lappend second {dummy 4 4 1} {dummy 8 8 1}
+foreach unit {a b b a} {lappend second [list Xmi2$unit 8 8 1 p2$unit p1$unit t2]}
+lappend second {dummy 8 8 1}
 row p $second
 
 row n {
@@ -139,24 +140,24 @@ row n {
 }
 
 row n {
+    {Xmcs 0.42 1.68 1 o4 o3 VSS}
+    {dummy 1 8 1}
+    {Xmm3a 1 8 1 o3 d3 VSS} {Xmm3b 1 8 1 d3 d3 VSS} {Xmm3b 1 8 1 d3 d3 VSS} {Xmm3a 1 8 1 o3 d3 VSS}
+    {dummy 1 8 1}
     {dummy 0.42 20 1}
     {Xml2a1 0.42 20 1 p2a p2a l2a1} {Xml2b1 0.42 20 1 p2b p2b l2b1}
     {Xml2b2 0.42 20 1 l2b1 p2b l2b2} {Xml2a2 0.42 20 1 l2a1 p2a l2a2}
     {Xml2a3 0.42 20 1 l2a2 p2a VSS} {Xml2b3 0.42 20 1 l2b2 p2b VSS}
     {dummy 0.42 20 1}
-    {dummy 1 8 1}
-    {Xmm3a 1 8 1 o3 d3 VSS} {Xmm3b 1 8 1 d3 d3 VSS} {Xmm3b 1 8 1 d3 d3 VSS} {Xmm3a 1 8 1 o3 d3 VSS}
-    {dummy 1 8 1}
-    {Xmcs 0.42 1.68 1 o4 o3 VSS}
 }
 
 # BIAS AND HYSTERESIS
 row p {
-    {Xmib 4 4 1 IB IB VCHIP} {Xmt1 4 4 1 t1 IB VCHIP} {Xmt1 4 4 1 t1 IB VCHIP}
-    {Xmt21 4 4 1 t2 IB t21} {Xmt22 4 4 1 t21 IB VCHIP}
-    {Xmt31 4 4 1 t3 IB t31} {Xmt32 4 4 1 t31 IB VCHIP}
     {Xmt41 4 4 1 o4 IB t41} {Xmt42 4 4 1 t41 IB t42} {Xmt43 4 4 1 t42 IB t43} {Xmt44 4 4 1 t43 IB VCHIP}
     {Xmhsw 0.42 0.5 1 d3 cb hs}
+    {Xmt31 4 4 1 t3 IB t31} {Xmt32 4 4 1 t31 IB VCHIP}
+    {Xmt21 4 4 1 t2 IB t21} {Xmt22 4 4 1 t21 IB VCHIP}
+    {Xmib 4 4 1 IB IB VCHIP} {Xmt1 4 4 1 t1 IB VCHIP} {Xmt1 4 4 1 t1 IB VCHIP}
     {Xmhy1 0.42 20 1 hs IB hy1} {Xmhy2 0.42 20 1 hy1 IB hy2} {Xmhy3 0.42 20 1 hy2 IB hy3}
     {Xmhy4 0.42 20 1 hy3 IB hy4} {Xmhy5 0.42 20 1 hy4 IB hy5} {Xmhy6 0.42 20 1 hy5 IB VCHIP}
 }
@@ -227,10 +228,8 @@ proc stack {key} {
 
 set taps {}
 set index 0
-set right 0
 foreach placed $layout {
     lassign $placed type body devices height width
-    set right [expr {max($right, $width + 2)}]
     stack "$index above"
     set top [expr {$y - 0.5}]
     set bottom [expr {$top - $height}]
@@ -387,7 +386,6 @@ lappend taps [list g1 [dict get $gatex mha] $top m2 link]
 lappend taps [list g2 [dict get $gatex mhb] $top m2 link]
 lappend taps [list g2 [dict get $gatex mla] $top m2 link]
 lappend taps [list g1 [dict get $gatex mlb] $top m2 link]
-set right [expr {max($right, $vss1 + 2)}]
 
 # WIRES
 # Spines for nets that reach more than one channel
@@ -396,7 +394,7 @@ foreach key [array names track] {
     lassign [split $key ,] channel net
     dict lappend spines $net $track($key)
 }
-set x [expr {$right + 1.0}]
+set x -1.5
 foreach net [lsort [dict keys $spines]] {
     set ys [dict get $spines $net]
     if {[llength $ys] < 2} {
@@ -408,7 +406,7 @@ foreach net [lsort [dict keys $spines]] {
     rect metal2 [expr {$x-0.25}] [expr {$y1-0.25}] [expr {$x+0.25}] [expr {$y2+0.25}]
     foreach y $ys {via2 $x $y}
     dict set spines $net [list $x $y1 $y2]
-    set x [expr {$x + 1.2}]
+    set x [expr {$x - 1.2}]
 }
 
 # Drops from every terminal to its track
