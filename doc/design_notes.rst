@@ -131,8 +131,48 @@ Clamp fired during power-up
    clamp is now armed for about 40 us after N1 is commanded open, by a timer that reads
    disarmed until the bias runs. The armed comparator's 10 uA during power-up is gone too.
 
+LX2 rang below ground after the transfer
+   After P2 opened at zero current, LX2 rang with L_EXT on its 20 pF pad at about 760 kHz,
+   down to -0.53 V at tt, until N1 parked it at the end of COUNT transfer clocks. The swing
+   forward-biased N1's drain junction into the substrate. N1 now closes as soon as P2 has
+   conducted and then stayed open for 40 to 120 ns. The lowest LX2 from the opening to the
+   park is now -2 to -16 mV in ``extract`` at the three corners (schematic).
+
+A latch ended the transfer before it began
+   The first version of that park used a NOR latch set by P2's drive. At ss_cold and ff_hot,
+   with the bench's 20 ns maximum step, the latch settled in its other state within one step
+   at the handover, N1 closed again at once, and the transfer efficiency fell to 0.005. The
+   memory is now a dynamic node (SEEN, 50 fF) charged when the delayed P2 signal falls and
+   cleared whenever the transfer is disabled, so no bistable stage is left in that path. The
+   ``sece`` bench gives 0.86 to 0.88 at 20 ns and at 10 ns maximum steps (hand runs of its
+   deck at ss_cold and ff_hot).
+
+Shifters kept their state without VDIG
+   With VDIG gone after power-good, both inputs of every up-shifter sit low, neither the set
+   nor the reset path conducts, and a shifter kept TG1 and N1 closed and HOLD_H high. A
+   VDIG-present detector (a 12 nA pull-up on V_CHIP against an NMOS gated by VDIG) now gates
+   the shifters together with PG_H. In ``vdigloss`` TG1 opens 5.2 us (tt) and 7.7 us (ss_cold)
+   after VDIG is lost in the ring, and every switch gate then stays within 0.12 V of its source.
+
+Residual too close to its limit with a fast clock
+   With 1.25 ohm switches the residual was 63.4 mV at ss_cold with a 4.04 MHz clock. The NVC
+   switches are now 5 mm each and TG1 and N1 4 mm each, with drivers scaled to match. The
+   fast-clock residual is 58.2 to 58.9 mV over the corners (``extract``, schematic), the same
+   with a 1 us maximum step. Note that the residual is set mostly by the inductor's 13.8 ohm
+   and the 1 ohm of beam leads, which delay the zero of V_REC by RC/2, and an ideal switch
+   would still leave about 51 mV with the fast clock (hand calculation from the damped ring).
+
 Channel and sequencer
 ---------------------
+
+Initial state lost with a failed operating point
+   The DC solution of the channel needs true gmin stepping, and in a harvest case at 49 nF and
+   90 Hz source stepping failed too. ngspice then fell back to a transient operating point,
+   dropped the .ic on C_STORE, and V_STORE started at 0.905 V. Every channel bench now starts
+   with ``uic`` from a set state (supplies, C_STORE, the running bias core and power-good),
+   so no operating point is solved at all, and prints V_STORE at the start of its window. The
+   rows harvest_store_start, extract_store_start, peak_store_start and the range rows hold it
+   within 10 mV.
 
 Every clock edge counted twice
    An adc_bridge with a band between in_low and in_high passes an unknown level, and the RTL

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed from the specification and the architecture alone, by reading and hand
 calculation. Each row below is a failing case that the review showed, with the fix taken into the
-plan and the test or run that covers it. A second review of the plan added rows 10 to 13. The
+plan and the test or run that covers it. A second review of the plan added rows 10 to 13, and
+the review of the first cut of the channel added rows 14 to 21. The
 column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded in
 ``doc/runs.rst``. Where the covering run does not exist yet, the row says so.
 
@@ -106,6 +107,63 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
    * - 13
      - A clock 1% fast opens TG1 and N1 about 0.5 cycle early, adding about 18 mV of residual.
      - Degrades extraction_residual
-     - Shown, not fixed yet: the ss_cold run at 4.04 MHz leaves 63.4 mV. A tighter clock
-       tolerance or lower loop resistance is needed.
-     - Row extraction_residual_fast_clock, unmet and pending.
+     - Lower loop resistance, row 18. The clock tolerance stays 1%.
+     - Row extraction_residual_fast_clock at every corner.
+   * - 14
+     - The detector's decision depended on the time step: ``p1`` at ff_hot with a 2 us maximum
+       step gave one early TRIG, which only a 0.5 us step hid.
+     - Blocks trigger_never_early on silicon
+     - The armed state is held on a starved keeper and set only while VM_H is high, so the
+       VM_H side of the trigger dominates by construction.
+     - ``p1`` and ``pkd`` at 2 us (the rows p1_no_early_trigger and trigger_never_early) and at
+       0.5 us (the rows ending in _short_step) at every corner, and 10 mismatch samples at every
+       corner (the rows ending in _mismatch).
+   * - 15
+     - P1 ran out of overdrive at V_STORE 1.5 V: 97 mV of drop at 36 uA and 127 mV at 79 uA at
+       ss_cold, so V_REC left its pin range.
+     - Blocks the V_STORE range
+     - P1 is widened and its turn-on sped up at V_STORE 1.5 V.
+     - Row p1_drop_at_top_of_range (49 nF, 160 Hz, 79 uA, V_STORE 1.5 V) at every corner.
+   * - 16
+     - The ``p1`` bench was written for 120 Hz, so 160 Hz showed a false early TRIG and 90 Hz
+       ended before the current zero.
+     - Hides faults across the frequency range
+     - Every time of the bench is derived from freq.
+     - Row p1_single_turn_on_frequency at 90 and 160 Hz at every corner.
+   * - 17
+     - With VDIG lost after power-good both shifter inputs sit low, so a shifter held TG1 and N1
+       closed and HOLD_H high for as long as VDIG was absent.
+     - Blocks safe operation
+     - A VDIG-present detector gates every shifter together with PG_H.
+     - Bench ``vdigloss`` (VDIG lost in the ring) with the rows vdig_loss_in_ring,
+       vdig_loss_gates_off, vdig_loss_lx2_high and vdig_loss_lx2_low at every corner.
+   * - 18
+     - The residual was close to its limit at the edges: 63.4 mV at ss_cold with a 4.04 MHz
+       clock.
+     - Blocks extraction_residual_fast_clock
+     - NVC switches 5 mm each, TG1 and N1 4 mm each. The inductor's series resistance sets most
+       of the rest, about 51 mV with ideal switches.
+     - Row extraction_residual_fast_clock, now at every corner with its reason. The runs at
+       1 us and 2 us maximum steps are in the design notes.
+   * - 19
+     - After P2 opened, LX2 rang to -0.53 V on its pad until N1 parked it at the end of COUNT
+       clocks, forward-biasing N1's drain junction.
+     - Degrades robustness (substrate injection beside nanoamp circuits)
+     - N1 closes once P2 has conducted and stayed open for 40 to 120 ns.
+     - Row lx2_parked_after_transfer (``extract``) at every corner.
+   * - 20
+     - The channel benches started from an operating point that needed gmin stepping. Where it
+       failed, the .ic on C_STORE was lost and the energies were measured at 0.905 V.
+     - Hides wrong figures
+     - Every channel bench starts with ``uic`` from a set state and prints V_STORE at the start
+       of its window.
+     - Rows harvest_store_start, extract_store_start, peak_store_start,
+       range_small_store_start and range_large_store_start, each within 10 mV.
+   * - 21
+     - The channel had been run at the rows' point only, not over the stated ranges of Cp,
+       frequency and V_STORE.
+     - Hides faults at the edges of the range
+     - Bench ``range`` (VM-SECE over one cycle at any point).
+     - Rows range_small_beam (17 nF, 160 Hz) and range_large_beam (49 nF, 90 Hz) at every
+       corner. ``make range-sweep`` (both crossings of Cp and frequency, and V_STORE 0.8 and
+       1.5 V, at every corner) is recorded in the recorded runs.
