@@ -3,9 +3,9 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
-.PHONY: all rtl layout harvest test crossings harvest-mismatch range-sweep track-mismatch clean
+.PHONY: all rtl layout extract harvest test crossings harvest-mismatch range-sweep track-mismatch clean
 
-all: rtl layout
+all: rtl layout extract
 
 # SEQUENCER VIEW FOR NGSPICE
 rtl: build/rtl/hadsece_seq.vvp
@@ -28,8 +28,20 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) $(abspath $<) </dev/null
 	test -s $@
 
+# EXTRACTED NETLISTS
+# The channel is simulated on the Magic extraction of each drawn block with its parallel fingers
+# merged, because 2,000 single fingers slow every channel bench about three times.
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+extract: $(patsubst %,build/merged/%.spice,$(DRAWN))
+
+build/merged/%.spice: build/layout/%.mag scripts/merge_fingers.tcl
+	$(SIGNOFF) extract layout/extract.toml $*
+	mkdir -p $(dir $@)
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
 # MAIN JOB
-harvest: rtl
+harvest: rtl extract
 	$(SIGNOFF) sim signoff/hadsece.toml harvest --corner tt
 
 # RECORDED RUNS
@@ -52,27 +64,27 @@ harvest-mismatch: $(MISMATCH_LOGS)
 range-sweep: $(RANGE_LOGS)
 track-mismatch: build/runs/track_300.log
 
-build/runs/crossing_%.log: | rtl layout
+build/runs/crossing_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim bench/crossings.toml $(firstword $(subst @, ,$*)) \
 	  --corner $(lastword $(subst @, ,$*)) -j 1 --out build/runs/crossing_$* > $@ 2>&1
 
-build/runs/mismatch_harvest_%.log: | rtl layout
+build/runs/mismatch_harvest_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim bench/mismatch.toml harvest --corner $* --samples 10 -j 4 \
 	  --out build/runs/mismatch_$* > $@ 2>&1
 
-build/runs/range_%.log: | rtl layout
+build/runs/range_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim signoff/hadsece.toml range --corner $(firstword $(subst @, ,$*)) \
 	  $(call at_flags,$(lastword $(subst @, ,$*))) -j 1 --out build/runs/range_$* > $@ 2>&1
 
-build/runs/track_300.log: | rtl layout
+build/runs/track_300.log: | rtl layout extract
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim signoff/hadsece.toml track --corner tt --samples 300 --out build/runs/track_300 > $@ 2>&1
 
 # TESTS
-test: rtl layout
+test: rtl layout extract
 	tclsh tests/run.tcl
 
 clean:

@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice
+
+# Magic extracts every finger of a multi-finger MOSFET as its own device, so the 5 mm switches
+# of the NVC become 2,000 devices and the channel benches slow down about three times. Parallel
+# fingers with the same gate, bulk, model, length and width and the same pair of source and
+# drain nets are written back as one device with nf fingers, as the schematic writes them, at
+# most 50 fingers a device so that every width stays inside the kit's model bins. Capacitors,
+# resistors and every other line pass unchanged.
+
+set max_fingers 50
+
+proc fail {message} {
+    puts stderr "merge_fingers: $message"
+    exit 1
+}
+
+proc spice_number {text} {
+    set scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        return {}
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    foreach {name scale} $scales {
+        if {$suffix eq $name} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    return {}
+}
+
+proc device_parameters {fields line} {
+    set values [dict create]
+    foreach field $fields {
+        if {![regexp {^([a-z]+)=(\S+)$} $field -> name text] || [set value [spice_number $text]] eq {}} {
+            fail "unreadable parameter '$field' in: $line"
+        }
+        dict set values $name $value
+    }
+    foreach name {w l ad as pd ps} {
+        if {![dict exists $values $name]} {
+            fail "missing $name in: $line"
+        }
+    }
+    foreach name [dict keys $values] {
+        if {$name ni {w l ad as pd ps}} {
+            fail "unexpected parameter $name in: $line"
+        }
+    }
+    return $values
+}
+
+proc merge_netlist {text} {
+    global max_fingers
+    set output {}
+    set groups [dict create]
+    set order {}
+    set mosfets 0
+    foreach line [split $text \n] {
+        if {[regexp {^\+} $line]} {
+            fail "continuation lines are not handled: $line"
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} $line] || ![string match *fet_* [lindex $fields 5]]} {
+            lappend output [list line $line]
+            continue
+        }
+        lassign $fields name drain gate source bulk model
+        set values [device_parameters [lrange $fields 6 end] $line]
+        incr mosfets
+        set ends [lsort [list $drain $source]]
+        set key [list $model $gate $bulk $ends [dict get $values l] [dict get $values w]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key {}
+            lappend output [list group $key]
+        }
+        dict lappend groups $key [list $name $drain $source $values]
+    }
+    if {$mosfets == 0} {
+        fail "no MOSFET found"
+    }
+
+    set lines {}
+    foreach item $output {
+        lassign $item kind value
+        if {$kind eq "line"} {
+            lappend lines $value
+            continue
+        }
+        lassign $value model gate bulk ends length width
+        set members [dict get $groups $value]
+        for {set first 0} {$first < [llength $members]} {incr first $max_fingers} {
+            set chunk [lrange $members $first [expr {$first + $max_fingers - 1}]]
+            lassign [lindex $chunk 0] name drain source
+            set sums [dict create ad 0 as 0 pd 0 ps 0]
+            foreach member $chunk {
+                lassign $member - member_drain - values
+                set swapped [expr {$member_drain ne $drain}]
+                foreach parameter {ad as pd ps} other {as ad ps pd} {
+                    set taken [expr {$swapped ? $other : $parameter}]
+                    dict set sums $parameter [expr {[dict get $sums $parameter] + [dict get $values $taken]}]
+                }
+            }
+            set fingers [llength $chunk]
+            set total [expr {$width * $fingers}]
+            set device "$name $drain $gate $source $bulk $model"
+            foreach parameter {ad pd as ps} {
+                append device " $parameter=[format %.6g [dict get $sums $parameter]]"
+            }
+            append device " w=[format %.6g $total] l=[format %.6g $length]"
+            if {$fingers > 1} {
+                append device " nf=$fingers"
+            }
+            lappend lines $device
+        }
+    }
+    return [join $lines \n]
+}
+
+if {$argc != 2} {
+    fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
+}
+lassign $argv source_path merged_path
+if {[catch {open $source_path} channel]} {
+    fail "cannot read $source_path"
+}
+set text [read $channel]
+close $channel
+if {![regexp -line {^\.subckt\s} $text] || ![regexp -line {^\.ends} $text]} {
+    fail "$source_path holds no subcircuit"
+}
+set merged [merge_netlist $text]
+set channel [open $merged_path w]
+puts $channel "* Generated by scripts/merge_fingers.tcl from $source_path; parallel fingers merged"
+puts -nonewline $channel $merged
+close $channel

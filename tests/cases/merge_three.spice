@@ -1,0 +1,7 @@
+* three fingers
+.subckt t d g s b
+X1 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=2 ps=20 w=10 l=0.5
+X2 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=2 ps=20 w=10 l=0.5
+C1 d s 1.5e-15
+X3 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=2 ps=20 w=10 l=0.5
+.ends
