@@ -27,7 +27,7 @@ rbeam beam_source VREC 1meg
 cbeam VREC 0 {cp}
 
 * STORE
-* C_STORE is held at vstore0 through 1 kohm, which leaves it an AC short above a few Hz.
+* C_STORE is held at vstore0 through 1 kohm, which leaves it an AC short above about 20 Hz.
 vstore store_source 0 {vstore0}
 rstore store_source cstore_top 1k
 xstore VSTORE cstore_top board_store
@@ -42,8 +42,8 @@ vrunb xdut.runb 0 {vdd}
 vinject xdut.stage xdut.gate dc 0 ac 1
 iinject 0 xdut.stage dc 0 ac 0
 
-* Without a guess at V_REC the operating point fails at ss_cold, and the transient op that
-* ngspice falls back to leaves P1 off.
+* The guess at V_REC and V_STORE keeps the operating point from failing, because the transient
+* op that ngspice falls back to starts C_STORE from zero and leaves P1 off.
 .nodeset v(VREC)={vstore0+0.007} v(VSTORE)={vstore0} v(cstore_top)={vstore0}
 .csparam ibeam={ibeam}
 
