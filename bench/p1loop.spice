@@ -36,10 +36,10 @@ xsupply VCHIP VDIG board_supply
 * LOOP BREAK
 * The loop is opened at the transmission gate between the common-gate stage and P1's gate
 * node: run and runb are held so that it is off, and the probe carries the stage current
-* instead. Tian's probe: vinject in series from the stage to the gate, iinject into the stage.
+* instead. Tian's probe: vinject in series, gate above stage, and iinject into the stage.
 vrun xdut.run 0 0
 vrunb xdut.runb 0 {vdd}
-vinject xdut.stage xdut.gate dc 0 ac 1
+vinject xdut.gate xdut.stage dc 0 ac 1
 iinject 0 xdut.stage dc 0 ac 0
 
 * The guess at V_REC and V_STORE keeps the operating point from failing, because the transient
@@ -55,7 +55,7 @@ op
 let gate_v=v(xdut.gate)
 let drop_mv=(v(VREC)-v(VSTORE))*1000
 let store_ua=i(vstore)*1e6
-let stage_na=-i(vinject)*1e9
+let stage_na=i(vinject)*1e9
 echo "gate_v = $&gate_v"
 echo "drop_mv = $&drop_mv"
 echo "store_ua = $&store_ua"
@@ -70,9 +70,9 @@ alter vinject acmag=0
 alter iinject acmag=1
 ac dec 40 1 100meg
 
-* The return ratio is 1/(i2 + vy1) - 1, with vy1 the gate voltage of the voltage injection
-* and i2 the probe current of the current injection.
-let loop=1/(ac2.i(vinject)+ac1.v(xdut.gate))-1
+* The return ratio is 1/(i2 + vg1) - 1, with vg1 the gate voltage under the voltage injection
+* and i2 the current from the stage to the gate under the current injection.
+let loop=1/(ac1.v(xdut.gate)-ac2.i(vinject))-1
 let loop_db=db(loop)
 let loop_deg=180/pi*cph(loop)
 meas ac unity_hz when loop_db=0 fall=1
