@@ -63,17 +63,22 @@ Xibn2 lowd lowb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=
 
 * ARMED LATCH
 * armed is set only while VM_H is high and vmlateb, its slower inverse, is low, and cleared
-* when VREC is back near zero. A current-starved inverter keeps it in between. Its 6 nA
-* moves the 0.2 pF of armed by well under a volt in any time step, so neither a long step nor
-* a kick can set armed while VM_H is low, and the trigger gate never races the latch.
+* when VREC is back near zero. A current-starved inverter keeps it in between. Its 6 nA moves
+* the 0.2 pF of armed by well under a volt in any time step, so neither a long step nor a kick
+* can set armed while VM_H is low, and the trigger gate never races the latch.
+* Set and clear are limited to 50 nA as well. A hard switch that lets go of the node within one
+* long time step leaves the trapezoidal ringing current on the capacitor, which in simulation
+* moved such a node by volts.
 Xvd1p vmlateb VM_H VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvd1n vmlateb VM_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcvd vmlateb VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 Xvhp vmhb VM_H VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvhn vmhb VM_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xas1 aset vmhb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xasc asrc IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xas1 aset vmhb asrc VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xas2 armed vmlateb aset VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xar armed lowd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xar armed lowd aclr VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xarc aclr nkeep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xca armed VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 Xaip armedb armed VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xain armedb armed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,24 +90,25 @@ Xakb nkeep IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 
 Xakd nkeep nkeep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PEAK LATCH
-* rising is set once VREC is above the floor with no peak pending, and cleared near zero.
+* rising is set once VREC is above the floor with no peak pending, and cleared near zero. It is
+* built as armed is.
 * peaked = rising and peak and not VM_H, so the peak path stays blocked while P1 conducts.
 Xifp1 above floorb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xifn1 above floorb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xifp2 floord above VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xifn2 floord above VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgs1 seen1 peakd VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgs2 seen floord seen1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgs3 seen peakd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgs4 seen floord VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlc1 arm3 lowd VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlc2 rising risingb arm3 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlc3 rising lowd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlc4 rising risingb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xld1 arm4 seen VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xld2 risingb rising arm4 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xld3 risingb seen VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xld4 risingb rising VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrsc rsrc IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xgs1 seen1 peakd rsrc VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgs2 rising floord seen1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrr rising lowd rclr VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrrc rclr nkeep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcr rising VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+Xrip risingb rising VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrin risingb rising VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrk1 keepr IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrk2 rising risingb keepr VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrk3 rising risingb keeprn VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrk4 keeprn nkeep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgp1 peaked1 peakn VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xgp2 peaked2 risingb peaked1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xgp3 peaked VM_H peaked2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -144,10 +150,7 @@ cw_floorb floorb VSS 5f
 cw_low low VSS 5f
 cw_trig_h trig_h VSS 10f
 cw_vmhb vmhb VSS 5f
-* The latch nodes carry their own wire loads. Without them a latch can flip on a long time
-* step where the solver sees no charge move.
 cw_armedb armedb VSS 5f
-cw_rising rising VSS 5f
 cw_risingb risingb VSS 5f
 cw_peaked peaked VSS 5f
 cw_noneset noneset VSS 5f
