@@ -21,9 +21,11 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 * multiplies the time points at every clock edge. The channel benches restore the usual 7.
 .options xtrtol=7
 
+* The run ends 330 us after the fourth peak, past the 150 us allowed for TRIG and the 50 us
+* that the clock may take to start.
 .control
 save v(xdut.tg1_on) v(xdut.vm_h) v(vrec)
-tran 2u 16.8m
+tran 2u 17m
 
 * EXTRACTIONS
 let edge_signal=v(xdut.tg1_on) gt 0.9
