@@ -24,9 +24,11 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 * multiplies the time points at every clock edge. The channel benches restore the usual 7.
 .options xtrtol=7
 
+* The run ends 330 us after the fourth peak, past the 150 us allowed for TRIG and the 50 us
+* that the clock may take to start.
 .control
 save v(xdut.tg1_on) v(xdut.vm_h) v(vrec) v(cstore_top)
-tran 2u 16.8m 0 2u uic
+tran 2u 17m 0 2u uic
 
 * STATE AT THE START
 meas tran vstore_start find v(cstore_top) at=0.1m

@@ -4,11 +4,7 @@ hadsece vdigloss: VDIG lost in the middle of the first extraction, switch gates 
 .include $ROOT/bench/board.spice
 
 .param vstore0=1.2
-.param loss=4.264m
-.param back={loss+300u}
 .csparam vstore0={vstore0}
-.csparam loss={loss}
-.csparam back={back}
 .csparam dig_half={vdig/2}
 
 * CHANNEL
@@ -16,13 +12,39 @@ xdut PA PB VREC VSTORE LX1 LX2 CLK CLK_REQ RST_N SECE_EN
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 VCHIP VDIG 0 hadsece
 
 * BOARD
-* The SoC holds RST_N low while its own supply is gone, as a power-on reset would.
 xbeam PA PB beam_pzt freq=120 cp=30n vpoc=1.6
 xstore VSTORE cstore_top board_store
 xinductor LX1 LX2 board_inductor
-xsupply VCHIP VDIG board_supply_loss loss={loss} back={back}
 xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 VDIG
-+ board_soc count=51 reset_low={loss} reset_high={back+20u}
++ board_soc count=51
+
+* VDIG LOSS
+* The SoC's supply fails 8 us after CLK_REQ rises, about 5 us into the ring whatever the
+* trigger delay, and returns 300 us later. The SoC pulls RST_N low from 3 us after the loss,
+* once its own cells are dead, until 20 us after VDIG returns, as a power-on reset would.
+* An earlier reset would open TG1 through the sequencer instead of through the shifters.
+aloss_request [CLK_REQ] [loss_request] loss_sense
+aloss_one loss_one loss_high
+aloss_latch loss_one loss_request null loss_back loss null loss_latch
+aloss_back loss loss_back loss_length
+aloss_reset loss loss_reset loss_reset_hold
+aloss_out [loss loss_reset] [loss_a reset_a] loss_out
+.model loss_sense adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=8u fall_delay=1n)
+.model loss_high d_pullup
+.model loss_latch d_dff(clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
+.model loss_length d_buffer(rise_delay=300u fall_delay=1n)
+.model loss_reset_hold d_buffer(rise_delay=3u fall_delay=20u)
+.model loss_out dac_bridge(out_low=0 out_high=1 t_rise=1u t_fall=1u)
+
+* SUPPLIES
+vchip chip_source 0 {vdd}
+rchip chip_source VCHIP 1
+cchip VCHIP 0 100n
+bdig dig_source 0 v={vdig}*(1-v(loss_a))
+rdig dig_source VDIG 1
+cdig VDIG 0 100n
+breset reset_source 0 v={vdig}*(1-v(reset_a))
+rreset reset_source RST_N 100
 
 .include $ROOT/bench/channel_start.spice
 
@@ -32,9 +54,8 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 
 .control
 save v(xdut.xsece.tg1_g) v(xdut.xsece.n1_g) v(xdut.xsece.n2_g) v(xdut.xsece.p2_g)
-+ v(vrec) v(lx1) v(lx2) v(vstore) v(vdig) v(xdut.hold_h) v(cstore_top)
-let t_stop=back+200u
-tran 2u $&t_stop 0 2u uic
++ v(vrec) v(lx1) v(lx2) v(vstore) v(vdig) v(xdut.hold_h) v(cstore_top) v(loss_a)
+tran 2u 4.8m 0 2u uic
 
 * STATE AT THE START
 meas tran vstore_start find v(cstore_top) at=0.1m
@@ -43,22 +64,24 @@ echo "vstore_start_v = $&vstore_start"
 echo "vstore_error_mv = $&vstore_error_mv"
 
 * LOSS INSIDE THE RING
+meas tran t_loss when v(loss_a)=0.5 rise=1
+meas tran t_back when v(loss_a)=0.5 fall=1
 * The source of each NMOS switch is the lower of its two terminals.
 let tg1_source=(v(vrec)+v(lx1)-abs(v(vrec)-v(lx1)))/2
 let p2_source=(v(lx2)+v(vstore)-abs(v(lx2)-v(vstore)))/2
 let tg1_drive=v(xdut.xsece.tg1_g)-tg1_source
 let p2_drive=v(xdut.xsece.p2_g)-p2_source
-let t_before=loss-0.5u
+let t_before=t_loss-0.5u
 meas tran drive_before find tg1_drive at=$&t_before
 let loss_in_ring=drive_before gt 1
 echo "loss_in_ring = $&loss_in_ring"
 
 * SWITCHES OPEN WITHOUT VDIG
-let t_settled=loss+20u
-meas tran tg1_max max tg1_drive from=$&t_settled to=$&back
-meas tran n1_max max v(xdut.xsece.n1_g) from=$&t_settled to=$&back
-meas tran n2_max max v(xdut.xsece.n2_g) from=$&t_settled to=$&back
-meas tran p2_max max p2_drive from=$&t_settled to=$&back
+let t_settled=t_loss+20u
+meas tran tg1_max max tg1_drive from=$&t_settled to=$&t_back
+meas tran n1_max max v(xdut.xsece.n1_g) from=$&t_settled to=$&t_back
+meas tran n2_max max v(xdut.xsece.n2_g) from=$&t_settled to=$&t_back
+meas tran p2_max max p2_drive from=$&t_settled to=$&t_back
 let gate_max=vecmax(tg1_max)
 if n1_max gt gate_max
   let gate_max=n1_max
@@ -70,7 +93,7 @@ if p2_max gt gate_max
   let gate_max=p2_max
 end
 echo "gate_max_v = $&gate_max"
-meas tran hold_max max v(xdut.hold_h) from=$&t_settled to=$&back
+meas tran hold_max max v(xdut.hold_h) from=$&t_settled to=$&t_back
 echo "hold_h_max_v = $&hold_max"
 meas tran t_dig_gone when v(vdig)=dig_half fall=1
 meas tran t_tg1_open when tg1_drive=0.3 fall=1 from=$&t_dig_gone
@@ -78,9 +101,9 @@ let open_delay_us=(t_tg1_open-t_dig_gone)*1e6
 echo "open_delay_us = $&open_delay_us"
 
 * LX2 RANGE
-let t_after=back+100u
-meas tran lx2_peak max v(lx2) from=$&loss to=$&t_after
-meas tran lx2_low min v(lx2) from=$&loss to=$&t_after
+let t_after=t_back+100u
+meas tran lx2_peak max v(lx2) from=$&t_loss to=$&t_after
+meas tran lx2_low min v(lx2) from=$&t_loss to=$&t_after
 echo "lx2_peak_v = $&lx2_peak"
 echo "lx2_min_v = $&lx2_low"
 .endc
