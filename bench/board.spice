@@ -39,9 +39,8 @@ cdig VDIG 0 100n
 * The oscillator runs free and is gated glitch-free by CLK_REQ after a start-up delay, so no
 * clock edge reaches the analog solver between extractions.
 .subckt board_soc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 VDIG
-+ params: sece_until=1 count=51 start=2u reset=2u clock=4meg reset_low=1 reset_high=2
-vreset reset_source 0 pwl(0 0 {reset} 0 {reset+2n} {vdig} {reset_low} {vdig} {reset_low+2n} 0
-+ {reset_high} 0 {reset_high+2n} {vdig})
++ params: sece_until=1 count=51 start=2u reset=2u clock=4meg
+vreset reset_source 0 pwl(0 0 {reset} 0 {reset+2n} {vdig})
 rreset reset_source RST_N 1k
 vsece sece_source 0 pwl(0 {vdig} {sece_until} {vdig} {sece_until+2n} 0)
 rsece sece_source SECE_EN 1k
@@ -90,13 +89,3 @@ rdig dig_source VDIG 1
 cdig VDIG 0 100n
 .ends board_supply_ramp
 
-* SUPPLIES WITH A VDIG LOSS
-* VDIG falls from its value at loss and returns at back, while VCHIP stays.
-.subckt board_supply_loss VCHIP VDIG params: loss=1 back=2
-vchip chip_source 0 {vdd}
-rchip chip_source VCHIP 1
-cchip VCHIP 0 100n
-vdig dig_source 0 pwl(0 {vdig} {loss} {vdig} {loss+1u} 0 {back} 0 {back+1u} {vdig})
-rdig dig_source VDIG 1
-cdig VDIG 0 100n
-.ends board_supply_loss
