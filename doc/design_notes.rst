@@ -19,6 +19,11 @@ Settle measure passed a dead core
    final current was near zero. A case that ends below 25 nA now reports its whole window. With
    the start-up injector removed, the zero-state case then fails at every corner, as it must.
 
+Power-good time read from noise at power-up
+   On a ramp PG_H and V_CHIP both start at 0 V, so comparing PG_H with half of V_CHIP went by
+   the sign of numerical noise at t = 0. The shared start-up measurement now reads PG_H only
+   where V_CHIP is above 0.5 V.
+
 Negative-voltage converter
 --------------------------
 
@@ -68,6 +73,40 @@ Double VM_H edge at ff_hot
    Starving the first VM_H inverter caused 45 uA of shoot-through and a second edge. It is a
    plain long-L inverter again.
 
+P1 ran out of overdrive at V_STORE 1.5 V
+   At ss_cold, 49 nF and 160 Hz the drop reached 99 mV. The 100 nA stage had to slew P1's gate
+   about 1.4 V into 7.2 pF through 12 Mohm, so turn-on took about 60 us, and once on, one
+   W = 40 um P1 needed its gate at 2.94 V and still dropped 20 to 25 mV at 75 uA. P1 is now four
+   rows of W = 40 um, the common-gate stage runs at 200 nA, and the zero is 8 Mohm with 5.5 pF.
+   The drop at V_STORE 1.5 V is 18 to 27 mV over the corners on the extracted diode (``p1`` with
+   the at-values of the row p1_drop_at_top_of_range).
+
+Phase margin lost to the faster stage
+   The wider P1 and faster stage cut the schematic phase margin from 70.5 to 51.4 degrees with
+   the old 12 Mohm and 7.2 pF. The smaller 8 Mohm and 5.5 pF gives 56.1 degrees on the
+   schematic and 52.8 degrees on the extracted diode (ff_hot, 49 nF, 2 uA), against 45.
+
+Loop-gain probe read the wrong sign
+   The first p1loop bench had its injection source positive on the stage side, while the
+   formula assumes the gate side, which gave a false gain of about -5 dB at high frequency and
+   margins 5 to 50 degrees too high. The probe was turned round before any figure was kept.
+
+p1loop lost its operating point
+   An ideal current into V_REC left ngspice without a DC solution, and its transient fallback
+   had P1 off. The beam is now a source behind 1 Mohm with a nodeset, and the bench prints no
+   margin unless P1 carries ibeam.
+
+Long sense wires in the first diode floorplan
+   The conduction-sense nets carried 150 to 290 fF of drawn wire against the 5 fF estimated,
+   TRIG came 137 to 160 us after the current zero, and P1 turned on twice at 90 Hz. The rows
+   are now aligned so that the sense devices sit beside the spines, with 22 to 36 fF on those
+   nets.
+
+p1 bench written for 120 Hz
+   The half period, the quarter period and the stop time were numbers, so 160 Hz showed a false
+   early TRIG and 90 Hz ended before the current zero. They are derived from freq, and HOLD_H
+   rises 150 us after the current zero, the latest TRIG that the rows allow.
+
 Detector
 --------
 
@@ -77,7 +116,9 @@ False TRIG after the zero comparator released
    above about 0.4 V.
 
 TRIG glitch as VM_H rose
-   The latch was set before the trigger gate saw VM_H. The latch's set input is now delayed.
+   The latch was set before the trigger gate saw VM_H. The first fix delayed the latch's set
+   input, by about 9 ns as it turned out. The armed state is now set only while VM_H is high
+   (see the keeper note below).
 
 Peak delay of 220 to 360 us
    The follower's systematic offset and the comparator's gain set the delay. A matched
@@ -213,5 +254,27 @@ P1 conducted in reverse after each extraction
 
 False TRIG from one step across the VM_H edge
    With a 2 us maximum step, one trapezoidal step containing the VM_H edge flipped the
-   detector's armed latch at ff_hot, and early_trigs read 1. The p1 bench runs with a 0.5 us
-   maximum step, which removes it. The detector's sensitivity to such a step stays open.
+   detector's armed latch at ff_hot, and early_trigs read 1. At the accepted point armed was
+   high while VM_H and its delayed copy were still low, and Gear integration gave the same, so
+   the latch itself was marginal. A first workaround ran the p1 bench at 0.5 us. The armed state
+   is now a 0.2 pF MIM node held by a 6 nA starved keeper and set only through switches gated
+   by VM_H, so one 2 us step can move it by about 60 mV at most. ``p1`` and ``pkd`` run at 2 us
+   again, with rows at 0.5 us beside them, and read no early TRIG at either step, at any corner
+   or in 10 mismatch samples.
+
+Peak latch dropped after the trigger under mismatch
+   In 6 of 10 samples of ``pkd`` at ff_hot TRIG fell about 4 us after rising at the peak and
+   rose again, and one sample held the peak latch halfway for 2 ms at 28 uA of supply current.
+   The peak latch is now built like the armed one. The rows trigger_pulses and
+   trigger_pulses_mismatch hold the number of TRIG pulses at exactly 3.
+
+Trapezoidal kick when a hard switch let go
+   The first keeper latch had unlimited set and clear switches. A clear switch holding the node
+   carried about 2 mV of trapezoidal ringing, and when it opened inside one 2 us step that
+   current stayed on the capacitor and moved the node from -0.17 V to +2.66 V, which gave two
+   false TRIGs in one ff_hot sample. Set and clear are now limited to 50 nA by mirrors.
+
+Fourth peak cut off by the end of the peak bench
+   At ss_cold the fourth TRIG came 134 us after the peak at 16.667 ms and the run ended at
+   16.8 ms. The run now ends at 17 ms, past the 150 us allowed for TRIG and the 50 us of clock
+   start.
