@@ -57,15 +57,12 @@ Xmo2p c cb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd
 Xmo2n c cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HYSTERESIS
-* About 1.5 nA into the mirror diode d3 while c is high gives the hysteresis at the input, divided
+* About 3 nA into the mirror diode d3 while c is high gives the hysteresis at the input, divided
 * by the gain of the two preamplifiers. It keeps the charge that a swap injects into PA and PB
 * from making the output chatter on a slow crossing.
 Xmhy1 hs IB hy1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy2 hy1 IB hy2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy3 hy2 IB hy3 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy4 hy3 IB hy4 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy5 hy4 IB hy5 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy6 hy5 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmhy3 hy2 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhsw d3 cb hs VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD LATCH
