@@ -71,7 +71,7 @@ build/runs/crossing_%.log: | rtl layout extract
 
 build/runs/mismatch_harvest_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
-	$(SIGNOFF) sim bench/mismatch.toml harvest --corner $* --samples 10 -j 4 \
+	$(SIGNOFF) sim bench/mismatch.toml harvest --corner $* --samples 10 -j 2 \
 	  --out build/runs/mismatch_$* > $@ 2>&1
 
 build/runs/range_%.log: | rtl layout extract
