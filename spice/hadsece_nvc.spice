@@ -57,9 +57,9 @@ Xmo2p c cb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd
 Xmo2n c cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HYSTERESIS
-* About 3 nA into the mirror diode d3 while c is high gives the hysteresis at the input, divided
-* by the gain of the two preamplifiers. It keeps the charge that a swap injects into PA and PB
-* from making the output chatter on a slow crossing.
+* A few nA into the mirror diode d3 while c is high gives 0.4 to 0.7 mV of hysteresis at the
+* input. It keeps the charge that a swap injects into PA and PB from making the output chatter
+* on a slow crossing, which the drawn comparator did at ss_cold with 0.3 mV.
 Xmhy1 hs IB hy1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy2 hy1 IB hy2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhy3 hy2 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
