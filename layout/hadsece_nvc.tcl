@@ -158,7 +158,7 @@ row p {
     {Xmt31 4 4 1 t3 IB t31} {Xmt32 4 4 1 t31 IB VCHIP}
     {Xmt21 4 4 1 t2 IB t21} {Xmt22 4 4 1 t21 IB VCHIP}
     {Xmib 4 4 1 IB IB VCHIP} {Xmt1 4 4 1 t1 IB VCHIP} {Xmt1 4 4 1 t1 IB VCHIP}
-    {Xmhy1 0.42 20 1 hs IB hy1} {Xmhy2 0.42 20 1 hy1 IB hy2} {Xmhy3 0.42 20 1 hy2 IB VCHIP}
+    {Xmhy1 0.42 20 1 hs IB hy1} {Xmhy2 0.42 20 1 hy1 IB VCHIP}
 }
 
 # LOGIC AND DRIVERS

@@ -57,12 +57,12 @@ Xmo2p c cb VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd
 Xmo2n c cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HYSTERESIS
-* A few nA into the mirror diode d3 while c is high gives 0.4 to 0.7 mV of hysteresis at the
-* input. It keeps the charge that a swap injects into PA and PB from making the output chatter
-* on a slow crossing, which the drawn comparator did at ss_cold with 0.3 mV.
+* A few nA into the mirror diode d3 while c is high gives 0.8 mV of hysteresis at the input at tt
+* and 1.0 mV at ss_cold. It keeps the charge that a swap injects into PA and PB from making the
+* output chatter on a slow crossing, which the drawn comparator did with 0.3 mV at ss_cold and
+* with 0.5 mV at a 50 mV peak.
 Xmhy1 hs IB hy1 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy2 hy1 IB hy2 VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhy3 hy2 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmhy2 hy1 IB VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmhsw d3 cb hs VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD LATCH
