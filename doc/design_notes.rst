@@ -50,6 +50,36 @@ Switch sizes outside the model bins
    A single 2500 um device was refused by the kit's binned models. The switches are W = 500 um
    with 50 fingers and m = 5.
 
+Hysteresis smaller than stated
+   The 32-device stack gave 0.13 to 0.15 mV of hysteresis in a hand-run triangle bench, not the
+   0.2 to 0.3 mV stated for it. It is replaced by a two-device source into the mirror diode of
+   the decision stage, which gives 0.77 mV at tt and 0.99 mV at ss_cold.
+
+Slow comparator in the drawn NVC
+   The decision node o4 carried 150 fF of drawn wire against its 12.5 nA pull-up, so the swaps
+   came about 40 us late. The spines were moved and the rows reordered, which brought o4 to
+   39 fF. The drawn comparator still swaps 25 to 35 us after the zero crossing at ss_cold,
+   against 8 us on the schematic and the 10 us budget, and tracking holds regardless (row
+   tracking on the extracted NVC).
+
+Chatter of the faster drawn comparator
+   With the slow node mended, the drawn NVC chattered at ss_cold with 0.26 mV of hysteresis
+   (158.6 mV of tracking error) and at a 50 mV peak with 0.5 mV (47 mV). The two-device source
+   stops both: 5.94 mV at ss_cold and 3.62 mV at 50 mV (extracted, nominal).
+
+DRC of the first drawing
+   The body rail had been built from the generator's 0.03 um metal1 sliver (met1.1, met1.2),
+   rings of unequal height abutted (licon.2, li.3), and HVNTM and n-well notches broke
+   hvntm.2, nwell.2a and nwell.8. Rings are now 0.4 um apart, the rail is drawn in full and one
+   n-well covers each PMOS row.
+
+Channel benches three times slower on the drawn blocks
+   Magic extracts each of the 2,000 switch fingers as its own device, and every channel bench
+   ran about three times longer on the extraction (harvest over 21 CPU minutes at tt). The
+   channel is now simulated on the extraction with parallel fingers merged back into devices
+   of at most 50 fingers (``make extract``), which LVS and PEX accept. The extracted ``extract``
+   bench then costs about 2.4 CPU minutes at tt, as on the schematic.
+
 Active diode
 ------------
 
