@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
-.PHONY: all rtl layout extract harvest test crossings harvest-mismatch range-sweep track-mismatch clean
+.PHONY: all rtl layout extract plots harvest test crossings harvest-mismatch range-sweep track-mismatch clean
 
 all: rtl layout extract
 
@@ -39,6 +39,12 @@ build/merged/%.spice: build/layout/%.mag scripts/merge_fingers.tcl
 	$(SIGNOFF) extract layout/extract.toml $*
 	mkdir -p $(dir $@)
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
+# LAYOUT PICTURES
+# The committed pictures in doc/ are made from the built layouts by doc/plot_layout.tcl.
+plots: layout
+	tclsh doc/plot_layout.tcl hadsece_nvc 560
+	tclsh doc/plot_layout.tcl hadsece_diode 700
 
 # MAIN JOB
 harvest: rtl extract

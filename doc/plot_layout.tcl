@@ -1,9 +1,14 @@
-# Makes doc/hadsece_diode.png from the built layout (make layout, then tclsh doc/plot_hadsece_diode.tcl).
-# The cell and its subcells are read from build/layout, flattened, and drawn by ImageMagick.
+# Makes doc/CELL.png from the built layout (make layout, then tclsh doc/plot_layout.tcl CELL WIDTH).
+# The cell and its subcells are read from build/layout, or from the kit's cells where a subcell is
+# the kit's own, flattened, and drawn by ImageMagick.
 
+lassign $argv top width
+if {$top eq "" || ![string is integer -strict $width]} {
+    puts stderr "usage: tclsh doc/plot_layout.tcl CELL WIDTH"
+    exit 1
+}
 set folder build/layout
-set top hadsece_diode
-set width 700
+set kit_folder [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_pr mag]
 
 # LAYER COLOURS
 proc colour {layer} {
@@ -22,8 +27,12 @@ proc colour {layer} {
 
 # FLATTENING
 proc flatten {cell transform} {
-    global folder rects
-    set file [open [file join $folder $cell.mag]]
+    global folder kit_folder rects
+    set path [file join $folder $cell.mag]
+    if {![file exists $path]} {
+        set path [file join $kit_folder $cell.mag]
+    }
+    set file [open $path]
     set lines [split [read $file] \n]
     close $file
     lassign $transform a b c d e f
@@ -61,7 +70,7 @@ foreach layer [array names rects] {
 set scale [expr {($width - 20.0)/($x2 - $x1)}]
 set height [expr {int(($y2 - $y1)*$scale) + 20}]
 
-set drawing [file join [pwd] build hadsece_diode.mvg]
+set drawing [file join [pwd] build $top.mvg]
 set out [open $drawing w]
 puts $out "viewbox 0 0 $width $height"
 puts $out "fill white rectangle 0 0 $width $height"
@@ -78,5 +87,5 @@ foreach layer {nwell mvpsubdiff mvnsubdiff mvndiff mvpdiff poly ppolyres metal1 
     }
 }
 close $out
-exec convert -size ${width}x$height mvg:$drawing -colors 64 doc/hadsece_diode.png
+exec convert -size ${width}x$height mvg:$drawing -colors 64 doc/$top.png
 file delete $drawing
