@@ -73,7 +73,7 @@ track-mismatch: build/runs/track_300.log
 build/runs/crossing_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim bench/crossings.toml $(firstword $(subst @, ,$*)) \
-	  --corner $(lastword $(subst @, ,$*)) -j 1 --out build/runs/crossing_$* > $@ 2>&1
+	  --corner $(lastword $(subst @, ,$*)) --samples 0 -j 1 --out build/runs/crossing_$* > $@ 2>&1
 
 build/runs/mismatch_harvest_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
@@ -83,7 +83,7 @@ build/runs/mismatch_harvest_%.log: | rtl layout extract
 build/runs/range_%.log: | rtl layout extract
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim signoff/hadsece.toml range --corner $(firstword $(subst @, ,$*)) \
-	  $(call at_flags,$(lastword $(subst @, ,$*))) -j 1 --out build/runs/range_$* > $@ 2>&1
+	  $(call at_flags,$(lastword $(subst @, ,$*))) --samples 0 -j 1 --out build/runs/range_$* > $@ 2>&1
 
 build/runs/track_300.log: | rtl layout extract
 	mkdir -p $(dir $@)
