@@ -1,13 +1,15 @@
 Recorded runs
 =============
 
-Runs that CI does not repeat, and the CPU time of every bench. All figures here come from the
-schematic with estimated wire loads. A run named ``signoff sim BENCH`` was made with
-``signoff sim signoff/hadsece.toml BENCH`` at the corner given, on the sources of the commit that
-adds the figure.
+Runs that CI does not repeat, and the CPU time of every bench. A run named ``signoff sim BENCH``
+was made with ``signoff sim signoff/hadsece.toml BENCH`` at the corner given. Each section says
+whether its figures come from the schematic or from the extracted NVC and active diode (the other
+blocks are always schematic with estimated wire loads), and on which commit's sources it ran.
 
 Tracking without Cp
 -------------------
+
+First cut, schematic.
 
 The tracking bench puts 17 nF (the smallest Cp) across PA-PB behind the 1 kohm source. With that
 capacitor reduced to 1 fF (``signoff sim track --corner tt --at cbeam=1e-15``, 30 samples) the
@@ -18,17 +20,110 @@ capacitance to land on.
 P1 under mismatch
 -----------------
 
+First cut, schematic. The rows p1_reverse_charge and p1_single_turn_on_mismatch now hold the same
+at every corner in CI.
+
 ``signoff sim p1 --corner tt --samples 10`` with a row on ``p1.reverse_nc`` added to a copy of the
 configuration: one turn-on in every sample, a forward drop of 9.65 to 11.67 mV, and 2.2 to
 4.9 pC returned from C_STORE after the current zero and a 26 us HOLD_H. The regulation voltage
-therefore stays positive in all ten samples. No harvest run under mismatch has been made.
+therefore stays positive in all ten samples.
 
 NVC comparator
 --------------
 
+First cut, schematic. The comparator's hysteresis source changed since (see the design notes).
+
 Hand runs of the comparator alone at tt, ss_cold and ff_hot give a delay after a 1 mV step of
 5.7 to 8.7 us and a hysteresis of 0.21 to 0.29 mV. Twenty hand mismatch samples at tt give an
-offset sigma of 0.69 mV. The 300-sample tracking run at tt has not been made.
+offset sigma of 0.69 mV.
+
+Harvest under mismatch
+----------------------
+
+``make harvest-mismatch``: the harvest bench with 10 fixed-seed samples at each corner, through
+the rows of ``bench/mismatch.toml``, on the extracted NVC and diode of commit 4b7b791 (the NVC's
+hysteresis source was cut from three devices to two after it). Every one of the 30 samples meets
+every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VM-only energy
+     - VM-SECE energy
+     - Gain
+     - V_STORE error at the start
+   * - tt
+     - 53.89 to 54.67 nJ
+     - 176.20 to 176.79 nJ
+     - 3.232 to 3.279
+     - 0.006 to 0.007 mV
+   * - ss_cold
+     - 54.06 to 54.39 nJ
+     - 174.97 to 176.44 nJ
+     - 3.228 to 3.264
+     - 0.003 to 0.004 mV
+   * - ff_hot
+     - 53.71 to 54.05 nJ
+     - 174.99 to 175.45 nJ
+     - 3.246 to 3.266
+     - 0.015 to 0.017 mV
+
+Crossings
+---------
+
+``make crossings``: the shortest bench of each block, nominal devices, at the corners of
+``bench/crossings.toml`` (ff_hot_low is ff, 70 C, 3.0 V; ss_cold_rc_low and ff_hot_rc_high put
+the passives against the transistors). The slow and cold crossing is the locked corner ss_cold,
+which CI runs. Extracted NVC and diode, commit d5a2abd. Every row of these benches is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - p1: drop at peak current, turn-ons, reverse charge
+     - 7.98 mV, 1, 4.9 pC
+     - 7.04 mV, 1, 5.5 pC
+     - 8.43 mV, 1, 4.5 pC
+   * - p1: TRIG after the current zero
+     - 78.7 us
+     - 65.7 us
+     - 97.6 us
+   * - pkd: TRIG after a 1.0 V / 0.5 V peak
+     - 75.4 / 77.9 us
+     - 98.7 / 114.4 us
+     - 83.9 / 85.9 us
+   * - pkd: false TRIGs, TRIG pulses
+     - 0, 3
+     - 0, 3
+     - 0, 3
+   * - startup: from zero state, output current, PG_H
+     - 0.57 us, 60.8 nA, 0.78 ms
+     - 0.74 us, 54.1 nA, 0.98 ms
+     - 0.19 us, 48.2 nA, 0.68 ms
+   * - sece: transfer efficiency, lowest LX2, LX2 with controls low
+     - 0.845, -11 mV, 1.60 V
+     - 0.865, -9 mV, 1.56 V
+     - 0.880, -13 mV, 1.69 V
+   * - track: largest error
+     - TRACK_LOW
+     - TRACK_RCLOW
+     - TRACK_RCHIGH
+
+RANGE_SECTION
+
+TRACK300_SECTION
+
+Residual against the time step
+------------------------------
+
+``extract`` at ss_cold with a 4.04 MHz clock gives 58.955 mV with the bench's 2 us maximum step and
+58.955 mV with a 1 us step (hand run of the bench's deck, schematic, commit 512ab0e). The fast-clock
+residual is 58.2 to 58.9 mV over the three corners on the schematic and 58.3 mV at tt on the
+extracted blocks.
 
 CPU time at tt
 --------------
