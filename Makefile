@@ -85,9 +85,10 @@ build/runs/range_%.log: | rtl layout extract
 	$(SIGNOFF) sim signoff/hadsece.toml range --corner $(firstword $(subst @, ,$*)) \
 	  $(call at_flags,$(lastword $(subst @, ,$*))) --samples 0 -j 1 --out build/runs/range_$* > $@ 2>&1
 
+# The schematic NVC, because one run of the extracted NVC costs three times as much.
 build/runs/track_300.log: | rtl layout extract
 	mkdir -p $(dir $@)
-	$(SIGNOFF) sim signoff/hadsece.toml track --corner tt --samples 300 --out build/runs/track_300 > $@ 2>&1
+	$(SIGNOFF) sim signoff/hadsece.toml track --corner tt --samples 300 --schematic --out build/runs/track_300 > $@ 2>&1
 
 # TESTS
 test: rtl layout extract

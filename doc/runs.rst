@@ -109,9 +109,9 @@ which CI runs. Extracted NVC and diode, commit d5a2abd. Every row of these bench
      - 0.865, -9 mV, 1.56 V
      - 0.880, -13 mV, 1.69 V
    * - track: largest error
-     - TRACK_LOW
-     - TRACK_RCLOW
-     - TRACK_RCHIGH
+     - 4.22 mV
+     - 4.51 mV
+     - 4.78 mV
 
 RANGE_SECTION
 
