@@ -113,7 +113,47 @@ which CI runs. Extracted NVC and diode, commit d5a2abd. Every row of these bench
      - 4.51 mV
      - 4.78 mV
 
-RANGE_SECTION
+Range sweep
+-----------
+
+``make range-sweep``: bench ``range`` (VM-SECE from Cp = 0 over one cycle, Vp,oc 1.6 V) at the
+ends of the stated ranges, nominal devices, extracted NVC and diode, commit 50d4e38. The figure
+is the energy per cycle over the ideal 2 Cp V (2 Vp,oc - V) + Cp V^2; the rows range_small_beam
+and range_large_beam hold it at 0.7 or more. V_STORE never fell below its start in any run, the
+highest V_REC (at the turn-on of P1) stayed within 77 mV of V_STORE, inside the pin range of
+100 mV, and LX2 stayed between -24 mV and 1.70 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 17 nF, 160 Hz, count 38
+     - 99.99 nJ, 0.943
+     - 98.86 nJ, 0.932
+     - 99.01 nJ, 0.933
+   * - 17 nF, 90 Hz, count 38
+     - 99.90 nJ, 0.942
+     - 98.72 nJ, 0.931
+     - 98.31 nJ, 0.927
+   * - 49 nF, 160 Hz, count 65
+     - 286.67 nJ, 0.938
+     - 285.20 nJ, 0.933
+     - 285.64 nJ, 0.934
+   * - 49 nF, 90 Hz, count 65
+     - 286.84 nJ, 0.938
+     - 285.40 nJ, 0.933
+     - 285.12 nJ, 0.932
+   * - 30 nF, 120 Hz, count 51, V_STORE 0.8 V
+     - 73.83 nJ, 0.969
+     - 73.61 nJ, 0.967
+     - FF_08
+   * - 30 nF, 120 Hz, count 51, V_STORE 1.5 V
+     - 114.73 nJ, 0.918
+     - 112.38 nJ, 0.899
+     - FF_15
 
 TRACK300_SECTION
 
