@@ -37,8 +37,8 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
        of 30 samples.
      - Degrades margin
      - Offset sigma 1.2 mV or less, delay 10 us at 1 mV, hysteresis 1 mV or less.
-     - ``track`` with 30 samples at every corner (worst 6.8 mV). The 300-sample run at tt is not
-       run yet.
+     - ``track`` with 30 samples at every corner. The 300-sample run at tt on the schematic (1.81
+       to 8.65 mV, sigma 1.30 mV) is in the recorded runs.
    * - 4
      - A junction P2 on LX2 is the emitter of the vertical PNP, so most transfer current goes to
        the substrate while ngspice shows a pass.

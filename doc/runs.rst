@@ -149,13 +149,19 @@ highest V_REC (at the turn-on of P1) stayed within 77 mV of V_STORE, inside the 
    * - 30 nF, 120 Hz, count 51, V_STORE 0.8 V
      - 73.83 nJ, 0.969
      - 73.61 nJ, 0.967
-     - FF_08
+     - 73.31 nJ, 0.963
    * - 30 nF, 120 Hz, count 51, V_STORE 1.5 V
      - 114.73 nJ, 0.918
      - 112.38 nJ, 0.899
-     - FF_15
+     - 113.35 nJ, 0.907
 
-TRACK300_SECTION
+Tracking, 300 samples
+---------------------
+
+``make track-mismatch``: the track bench at tt with 300 fixed-seed samples on the NVC schematic,
+commit 50d4e38 (one run of the extracted NVC costs about three times as much). The largest error
+is 1.81 to 8.65 mV, with a spread (sigma) of 1.30 mV, and none of the 300 samples exceeds the
+15 mV of the row tracking. The worst sample is number 153.
 
 Residual against the time step
 ------------------------------
