@@ -26,7 +26,8 @@ cpg pg_h 0 50f
 .control
 set num_threads=1
 save vchip pg_h i(vsense) i(vchip)
-set measure = "$ROOT/bench/measure"
+* setcs, because set would lower the case of the project path.
+setcs measure = "$ROOT/bench/measure"
 
 * A case that ends below 25 nA never started, so it reports its whole window after the ramp.
 

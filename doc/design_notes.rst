@@ -80,6 +80,14 @@ Channel benches three times slower on the drawn blocks
    of at most 50 fingers (``make extract``), which LVS and PEX accept. The extracted ``extract``
    bench then costs about 2.4 CPU minutes at tt, as on the schematic.
 
+Tracking of the drawn NVC moved with the time step
+   In CI, 2 of 30 mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV. In
+   sample 23 ngspice took one 1.3 us step across a whole swap, and PA and V_REC came out of it
+   at -58 mV, which no charge in the circuit can supply. With a 1 us maximum step the same
+   decks give 4.6 and 5.3 mV, and the schematic NVC stays within 8.65 mV in 300 samples. The
+   swap of the drawn comparator is therefore marginal against the solver's step control, and
+   the row stays pending until the circuit is mended; the bench keeps its 2 us step.
+
 Active diode
 ------------
 
