@@ -171,8 +171,22 @@ Residual against the time step
 residual is 58.2 to 58.9 mV over the three corners on the schematic and 58.3 mV at tt on the
 extracted blocks.
 
-CPU time at tt
+CPU time of CI
 --------------
+
+A whole ``.ci/run`` on a clean clone of commit 1775be7 (layouts, extraction and ``signoff run`` on
+the three configurations) took 23.6 minutes on 8 cores and 157 CPU minutes, against the aim of
+30 minutes and about 150 CPU minutes. The rows added since then (the P1 and SECE mismatch rows
+at three corners) add about 15 CPU minutes. One run of a bench at tt on the extracted NVC and
+diode costs about: harvest 6 to 7 min, extract 2.4 min per clock, peak 6.7 min, range 4 min,
+track 50 s, p1 33 s, pkd 18 s, sece 20 s, startup 5 s, p1loop 1.5 s (user time of single
+``signoff sim`` runs, with other runs beside them). On the extracted NVC a track run costs three
+times its schematic run, because of the drawn wiring capacitance.
+
+The table below is the CPU time of the first cut, on the schematic.
+
+CPU time of the first cut
+-------------------------
 
 User time of ``signoff sim BENCH --corner tt`` on one core, with other runs beside it. A whole
 ``signoff run`` of this configuration took 18 minutes on 8 cores and 99 CPU minutes.

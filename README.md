@@ -30,7 +30,40 @@ Multi-Axial Human Motion" (ISSCC, paper 27.4), here for one beam.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was made by `signoff run signoff/hadsece.toml` in a CI run of commit 1775be7.
+The NVC and the active diode are simulated on their extracted layouts (Magic, capacitance only)
+in every row, and the detector, the SECE switches and the bias on their schematics with
+estimated wire loads. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 70 C).
+Ranges are over the mismatch samples of the row.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VM-only energy per cycle (vm_energy) | 48.96 nJ min | 54.25 nJ | 54.25 nJ | 53.92 nJ |
+| VM-SECE energy per cycle (harvest_typical, harvest_every_corner) | 155.5 nJ at tt, 132.2 nJ | 176.7 nJ | 175.9 nJ | 175.3 nJ |
+| VM-SECE over VM-only (sece_gain) | 2.7 min | 3.257 | 3.243 | 3.252 |
+| V_REC 1 us after TG1 and N1 open, count 51 (extraction_residual) | 60 mV max | 40.5 mV | 41.3 mV | 40.4 mV |
+| The same with CLK 1% fast (extraction_residual_fast_clock) | 60 mV max | 58.3 mV | 58.8 mV | 58.0 mV |
+| Tracking, 30 mismatch samples (tracking) | 15 mV max | 4.3 to 116.9 mV, unmet (pending) | 4.6 to 8.9 mV | 3.5 to 10.2 mV |
+| Tracking at 50 mV peak (tracking_50mv, stretch) | 15 mV max | 3.7 mV | 4.5 mV | 3.6 mV |
+| Quiescent current from V_CHIP (quiescent) | 1.5 uA max | 0.663 uA | | |
+| Bias settling after a 1 ms and a 100 ms ramp (bias_startup, bias_start_slow_ramp) | 2 ms max | 0 | 0 | 0 |
+| Bias start from the zero-current state (bias_start_from_zero) | 2 ms max | 0.36 us | 0.50 us | 0.30 us |
+| Phase margin of P1's loop, Cp 17 and 49 nF, 2 and 45 uA (p1_loop_phase_margin) | 45 deg min | 57.4 deg | 59.1 deg | 53.2 deg |
+| P1 turn-ons per conducting half cycle (p1_single_turn_on) | exactly 1 | 1 | 1 | 1 |
+| P1 drop at V_STORE 1.5 V, 49 nF, 160 Hz (p1_drop_at_top_of_range) | 100 mV max | 25.4 mV | 27.2 mV | 17.7 mV |
+| VM-SECE energy over the ideal at 17 nF, 160 Hz / 49 nF, 90 Hz (range rows) | 0.7 min | 0.943 / 0.938 | 0.932 / 0.933 | 0.933 / 0.933 |
+| TRIG after a 1.0 V / 0.5 V peak | 150 us max | 92.9 / 103.8 us | 106.4 / 121.9 us | 74.3 / 75.8 us |
+| TRIG after the current zero (p1_trigger_after_zero) | 150 us max | 81.0 us | 80.1 us | 81.6 us |
+| Transfer efficiency of the SECE switches (sece_transfer_efficiency) | 0.6 min | 0.883 | 0.863 | 0.880 |
+| Lowest LX2 from the opening to the park (lx2_parked_after_transfer) | -0.1 V min | -2 mV | -2 mV | -21 mV |
+| Highest switch gate with VDIG lost in the ring (vdig_loss_gates_off) | 0.3 V max | 0.091 V | 0.118 V | 0.054 V |
+| Highest switch gate during power-up with VDIG absent (powerup_gates_off) | 0.3 V max | 0.039 V | 0.056 V | 0.042 V |
+| V_STORE at the start of each measured window (rows ending in _store_start) | 10 mV max | 0.006 mV | 0.004 mV | 0.015 mV |
+
+The model, burst, logic and flow rows, the model's planted fault and the sequencer's are not built
+yet. They stand in `signoff/pending` with every unmet row, which CI prints. Runs that CI does not
+repeat (harvest under mismatch, the range sweep, the crossings and 300 tracking samples) are in
+`doc/runs.rst`.
 
 ## Layout
 
