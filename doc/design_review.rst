@@ -4,7 +4,8 @@ Design review
 The plan was reviewed from the specification and the architecture alone, by reading and hand
 calculation. Each row below is a failing case that the review showed, with the fix taken into the
 plan and the test or run that covers it. A second review of the plan added rows 10 to 13, and
-the review of the first cut of the channel added rows 14 to 21. The
+the review of the first cut of the channel added rows 14 to 21, and the first CI run on the
+drawn blocks row 22. The
 column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded in
 ``doc/runs.rst``. Where the covering run does not exist yet, the row says so.
 
@@ -143,7 +144,7 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
      - Blocks extraction_residual_fast_clock
      - NVC switches 5 mm each, TG1 and N1 4 mm each. The inductor's series resistance sets most
        of the rest, about 51 mV with ideal switches.
-     - Row extraction_residual_fast_clock, now at every corner with its reason. The runs at
+     - Row extraction_residual_fast_clock, now at every corner. The runs at
        1 us and 2 us maximum steps are in the design notes.
    * - 19
      - After P2 opened, LX2 rang to -0.53 V on its pad until N1 parked it at the end of COUNT
@@ -167,3 +168,11 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
      - Rows range_small_beam (17 nF, 160 Hz) and range_large_beam (49 nF, 90 Hz) at every
        corner. ``make range-sweep`` (both crossings of Cp and frequency, and V_STORE 0.8 and
        1.5 V, at every corner) is recorded in the recorded runs.
+   * - 22
+     - Two mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV of tracking error,
+       because ngspice steps over a whole swap in one 1.3 us step; at a 1 us step they read 4.6
+       and 5.3 mV.
+     - Blocks tracking on the drawn NVC
+     - None yet. The swap of the drawn comparator must be made insensitive to the step, and the
+       bench keeps its 2 us step.
+     - Row tracking, pending with its figures.
