@@ -174,10 +174,11 @@ extracted blocks.
 CPU time of CI
 --------------
 
-A whole ``.ci/run`` on a clean clone of commit 1775be7 (layouts, extraction and ``signoff run`` on
-the three configurations) took 23.6 minutes on 8 cores and 157 CPU minutes, against the aim of
-30 minutes and about 150 CPU minutes. The rows added since then (the P1 and SECE mismatch rows
-at three corners) add about 15 CPU minutes. One run of a bench at tt on the extracted NVC and
+A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
+the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
+30 minutes and about 150 CPU minutes, so the CPU aim is missed by about a fifth. The same run on
+commit 1775be7, before the P1 and SECE mismatch rows ran at three corners, took 23.6 minutes and
+157 CPU minutes. One run of a bench at tt on the extracted NVC and
 diode costs about: harvest 6 to 7 min, extract 2.4 min per clock, peak 6.7 min, range 4 min,
 track 50 s, p1 33 s, pkd 18 s, sece 20 s, startup 5 s, p1loop 1.5 s (user time of single
 ``signoff sim`` runs, with other runs beside them). On the extracted NVC a track run costs three

@@ -30,7 +30,7 @@ Multi-Axial Human Motion" (ISSCC, paper 27.4), here for one beam.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/hadsece.toml` in a CI run of commit 1775be7.
+Every figure below was made by `signoff run signoff/hadsece.toml` in a CI run of commit c6f5d30.
 The NVC and the active diode are simulated on their extracted layouts (Magic, capacitance only)
 in every row, and the detector, the SECE switches and the bias on their schematics with
 estimated wire loads. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 70 C).
