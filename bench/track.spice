@@ -1,6 +1,8 @@
 hadsece track: NVC tracking, 100 mV peak at 120 Hz
 
 .param peak=100m freq=120 cbeam=17n
+.param maxstep=2u
+.csparam maxstep={maxstep}
 
 * SUPPLY
 vchip vsrc 0 {vdd}
@@ -21,10 +23,16 @@ xl4 ib4 ib4 vchip vchip sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=
 rload vrec 0 100k
 rhold hold_h 0 10k
 
+* INTEGRATION
+* The NVC holds Cp against VSS through about 0.6 ohm, a 10 ns time constant under a 2 us step.
+* The trapezoidal rule keeps such a node ringing from step to step with no damping, and at a
+* swap the ringing current (up to 1 mA) lands on Cp as a 60 mV jump. Gear damps it.
+.options method=gear
+
 .control
 set num_threads=1
 save pa pb vrec
-tran 1u 16.667m 0 2u
+tran 1u 16.667m 0 $&maxstep
 let period = 8.3333m
 let error = abs(v(vrec) - abs(v(pa) - v(pb)))
 let late = error*(time ge period)
