@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
+.DELETE_ON_ERROR:
+
 .PHONY: all rtl layout extract plots harvest test crossings harvest-mismatch range-sweep track-mismatch clean
 
 all: rtl layout extract
@@ -22,7 +24,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/lib/devices.tcl
 	mkdir -p $(dir $@)
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	cd build/layout && $(MAGIC) $(abspath $<) </dev/null

@@ -1,25 +1,7 @@
 load hadsece_diode
 set made {}  ;# generated device cells, written beside the top cell
 
-# GEOMETRY
-proc um {value} {return [format %.3fum [expr {round($value*200)/200.0}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y {dx 0.22} {dy 0.22}} {
-    rect metal1 [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
-    rect metal2 [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
+source [file join [file dirname [info script]] lib devices.tcl]
 
 proc via3 {x y} {
     rect metal3 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
@@ -27,50 +9,7 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
 }
 
-# Rectangles of a generated cell by layer, from its .mag (0.005 um units, centred)
-proc shapes {cell} {
-    set file [open $cell.mag]
-    set found [dict create]
-    set layer ""
-    foreach line [split [read $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            dict lappend found $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
-        }
-    }
-    close $file
-    return $found
-}
-
-proc bounds {rects} {
-    lassign [lindex $rects 0] x1 y1 x2 y2
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
-        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
 # DEVICE CELLS
-# Each size is generated once. MOS columns alternate source and drain from the left.
-proc mos {type w l nf} {
-    global cells made
-    set key "$type $w $l $nf"
-    if {[info exists cells($key)]} {return $cells($key)}
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 \
-        w $w l $l nf $nf m 1 guard 1 viagb 100 topc 1 botc 0]
-    writeall force $name
-    lappend made $name
-    set s [shapes $name]
-    set tap [expr {$type eq "n" ? "mvpsubdiff" : "mvnsubdiff"}]
-    set diff [expr {$type eq "n" ? "mvndiffc" : "mvpdiffc"}]
-    set cells($key) [dict create name $name ring [bounds [dict get $s $tap]] \
-        columns [lsort -real -index 0 [dict get $s $diff]] \
-        pads [lsort -real -index 0 [dict get $s polycont]]]
-    return $cells($key)
-}
-
 proc resistor {l nx} {
     global cells made
     set key "res $l $nx"

@@ -2,78 +2,10 @@ set rows 10 ;# switch rows, the m of Xmha, Xmlb, Xmhb and Xmla
 
 # Magic writes every cell it holds, so writes are kept to the cells made here. The kit's PNP is
 # read from the PDK and must never be written back.
-set own {}
+set made {}
 load hadsece_nvc
 
-# GEOMETRY
-proc um {v} {return [format %.3fum [expr {round($v*200)/200.0}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pad {x y w h} {
-    rect metal1 [expr {$x-$w/2}] [expr {$y-$h/2}] [expr {$x+$w/2}] [expr {$y+$h/2}]
-    rect metal2 [expr {$x-$w/2}] [expr {$y-$h/2}] [expr {$x+$w/2}] [expr {$y+$h/2}]
-}
-
-proc via1 {x y} {
-    pad $x $y 0.44 0.44
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-
-# Shapes of a generated cell, read back from its .mag (0.005 um units, origin at the centre)
-proc shapes {cell} {
-    set f [open $cell.mag]
-    set layer ""
-    set found [dict create]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            dict lappend found $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
-        }
-    }
-    close $f
-    return $found
-}
-
-proc bounds {list} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $list {
-        lassign $r a b c d
-        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
-        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# DEVICES
-# A MOS cell is made once for each size. Its columns alternate source and drain from the left.
-proc mos {type w l nf} {
-    global cells own
-    set key "$type $w $l $nf"
-    if {[info exists cells($key)]} {return $cells($key)}
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 \
-        w $w l $l nf $nf m 1 guard 1 viagb 100 topc 1 botc 0]
-    writeall force $name
-    lappend own $name
-    set s [shapes $name]
-    set diff [expr {$type eq "n" ? "mvndiffc" : "mvpdiffc"}]
-    set tap [expr {$type eq "n" ? "mvpsubdiff" : "mvnsubdiff"}]
-    set columns [lsort -real -index 0 [dict get $s $diff]]
-    set pads [lsort -real -index 0 [dict get $s polycont]]
-    set ring [bounds [dict get $s $tap]]
-    set gate [bounds [dict get $s polycont]]
-    set cells($key) [dict create name $name columns $columns pads $pads ring $ring gate $gate]
-    return $cells($key)
-}
+source [file join [file dirname [info script]] lib devices.tcl]
 
 # PLACEMENT AND BUSES
 # A row holds devices of one type with their rings bottom-aligned 0.4 um apart, under one well.
@@ -450,6 +382,6 @@ foreach net {PA PB VREC HOLD_H PG_H IB VCHIP VSS} {
 
 # SAVE
 select top cell
-writeall force hadsece_nvc {*}$own
+writeall force hadsece_nvc {*}$made
 gds write hadsece_nvc
 quit -noprompt
