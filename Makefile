@@ -5,7 +5,7 @@ RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all rtl layout extract plots harvest test crossings harvest-mismatch range-sweep track-mismatch clean
+.PHONY: all rtl layout extract plots harvest flow test crossings harvest-mismatch range-sweep track-mismatch clean
 
 all: rtl layout extract
 
@@ -51,6 +51,10 @@ plots: layout
 # MAIN JOB
 harvest: rtl extract
 	$(SIGNOFF) sim signoff/hadsece.toml harvest --corner tt
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	tclsh flow/run.tcl build/flow
 
 # RECORDED RUNS
 # Runs that CI does not repeat, one log each in build/runs/ for doc/runs.rst. They are
