@@ -1,0 +1,73 @@
+// Beam and SoC clock around the real-number model of the hadsece channel.
+
+`timescale 1ns / 1ps
+
+module hadsece_board #(
+  parameter real DECAY       = 0.0,     // time constant of a burst's amplitude, s, 0 for none
+  parameter real CLOCK_START = 2e-6     // from CLK_REQ to the first clock edge, s
+) (
+  input  real        cp,
+  input  logic       CLK_REQ,
+  output real        IBEAM,
+  output logic       CLK,
+  output logic [6:0] count,
+  output logic       sece_en
+);
+
+  // STIMULUS
+  // The table of plusargs is with the parameters of the model.
+  real freq = 120.0;
+  real vpoc = 1.6;
+  int  count_value = 51;
+  int  sece_value = 1;
+
+  initial begin
+    void'($value$plusargs("freq=%f", freq));
+    void'($value$plusargs("vpoc=%f", vpoc));
+    void'($value$plusargs("count=%d", count_value));
+    void'($value$plusargs("sece_en=%d", sece_value));
+    count   = count_value[6:0];
+    sece_en = (sece_value != 0);
+  end
+
+  // BEAM
+  // A sinusoidal current in parallel with Cp, from a current zero at time zero. The model
+  // averages it over each of its steps, so 1 us updates are ample at 160 Hz.
+  localparam real UPDATE = 1e-6;
+  localparam real TWO_PI = 6.283185307179586;
+
+  initial IBEAM = 0.0;
+
+  always #(UPDATE * 1e9) begin
+    real t;
+    real amplitude;
+    t = $realtime * 1e-9;
+    amplitude = TWO_PI * freq * cp * vpoc;
+    if (DECAY > 0.0)
+      amplitude = amplitude * $exp(-t / DECAY);
+    IBEAM = amplitude * $sin(TWO_PI * freq * t);
+  end
+
+  // SOC CLOCK
+  // A free-running 4 MHz oscillator gated glitch-free on its falling edge. The request is
+  // delayed by CLOCK_START on its rise only, as in the transistor benches.
+  logic clock_free = 1'b0;
+  logic request = 1'b0;
+  logic enable = 1'b0;
+
+  always #125 clock_free = ~clock_free;
+
+  always @(posedge CLK_REQ) begin
+    #(CLOCK_START * 1e9);
+    request = (CLK_REQ === 1'b1);
+  end
+
+  always @(negedge CLK_REQ)
+    request <= #10 1'b0;
+
+  always @(negedge clock_free)
+    enable <= request;
+
+  assign CLK = clock_free & enable;
+
+endmodule

@@ -1,0 +1,311 @@
+// Real-number model of the hadsece harvesting channel around the sequencer RTL.
+
+`timescale 1ns / 1ps
+
+module hadsece_model (
+  output real        PA,
+  output real        PB,
+  output real        VREC,
+  output real        VSTORE,
+  output real        LX1,
+  output real        LX2,
+  input  logic       CLK,
+  output logic       CLK_REQ,
+  input  logic       RST_N,
+  input  logic       SECE_EN,
+  input  logic [6:0] COUNT,
+  input  real        IBEAM      // beam current source into PA, A
+);
+
+  // PARAMETERS
+  // Every parameter is in SI units and can be set from the command line by a plusarg of its
+  // own name (+r_nvc=1.5). The defaults of the chip come from the transistor benches at tt on
+  // the schematic, and are replaced by fitted values at each corner.
+  //
+  // | Plusarg     | Read by | Default  | Meaning                                                     |
+  // |-------------|---------|----------|-------------------------------------------------------------|
+  // | cp          | model   | 30e-9    | beam capacitance Cp, F                                      |
+  // | cstore      | model   | 10e-6    | C_STORE, F                                                  |
+  // | l_ext       | model   | 2.2e-3   | L_EXT, H                                                    |
+  // | r_ext       | model   | 13.8     | series resistance of L_EXT, ohm                             |
+  // | vstore0     | model   | 1.2      | V_STORE at time zero, V                                     |
+  // | freq        | board   | 120      | beam frequency, Hz                                          |
+  // | vpoc        | board   | 1.6      | open-circuit amplitude of the beam, V                       |
+  // | count       | board   | 51       | COUNT                                                       |
+  // | sece_en     | board   | 1        | SECE_EN                                                     |
+  // | r_nvc       | model   | 1.5      | conducting NVC path (one high-side, one low-side), ohm      |
+  // | t_nvc       | model   | 7e-6     | NVC swap after PA - PB crosses zero, s                      |
+  // | v_p1        | model   | 6.84e-3  | P1 drop at zero current, V                                  |
+  // | r_p1        | model   | 5.8      | slope of P1's drop, ohm                                     |
+  // | t_p1_off    | model   | 20e-6    | VM falls this long after the beam current zero, s           |
+  // | t_trig_zero | model   | 71.6e-6  | TRIG after the beam current zero that ends P1 conduction, s |
+  // | t_trig_peak | model   | 93e-6    | TRIG after the V_REC peak where P1 never conducted, s       |
+  // | r_ring      | model   | 2.5      | ring loop on chip (TG1, N1 and the NVC path), ohm           |
+  // | r_transfer  | model   | 37       | transfer path on chip (N2 and P2), ohm                      |
+  // | t_p2_off    | model   | 50e-9    | P2 opens this long after the inductor current zero, s       |
+  // | i_q         | model   | 0.66e-6  | quiescent current from V_CHIP, A                            |
+  //
+  // Every chip default above is a default only. They come from these tt schematic figures:
+  // the NVC switch sizes (0.6 ohm each at V_REC = 0) and comparator delay (5.7 to 8.7 us),
+  // P1's drop at the peak current (p1 bench), TRIG delays (p1 and pkd benches), the ring
+  // residual (extract bench), the transfer efficiency (sece bench), and the idle current.
+
+  function automatic real setting(input string name, input real value);
+    real given;
+    if ($value$plusargs({name, "=%f"}, given))
+      return given;
+    return value;
+  endfunction
+
+  real cp          = setting("cp", 30e-9);
+  real cstore      = setting("cstore", 10e-6);
+  real l_ext       = setting("l_ext", 2.2e-3);
+  real r_ext       = setting("r_ext", 13.8);
+  real vstore0     = setting("vstore0", 1.2);
+  real r_nvc       = setting("r_nvc", 1.5);
+  real t_nvc       = setting("t_nvc", 7e-6);
+  real v_p1        = setting("v_p1", 6.84e-3);
+  real r_p1        = setting("r_p1", 5.8);
+  real t_p1_off    = setting("t_p1_off", 20e-6);
+  real t_trig_zero = setting("t_trig_zero", 71.6e-6);
+  real t_trig_peak = setting("t_trig_peak", 93e-6);
+  real r_ring      = setting("r_ring", 2.5);
+  real r_transfer  = setting("r_transfer", 37.0);
+  real t_p2_off    = setting("t_p2_off", 50e-9);
+  real i_q         = setting("i_q", 0.66e-6);
+
+  // Detector levels of the transistor block, fixed by design
+  localparam real V_LOW   = 25e-3;   // TRIG clears and the detector re-arms below this V_REC
+  localparam real V_FLOOR = 0.19;    // a peak counts only above this V_REC
+
+  localparam real STEP_FAST = 10e-9;  // ring and transfer
+  localparam real STEP_SLOW = 1e-6;
+
+  // SEQUENCER
+  logic trig;
+  logic vm;
+  logic tg1_on;
+  logic n1_on;
+  logic n2_on;
+  logic hold;
+
+  hadsece_seq sequencer (
+    .clk     (CLK),
+    .rst_n   (RST_N),
+    .trig    (trig),
+    .vm      (vm),
+    .sece_en (SECE_EN),
+    .count   (COUNT),
+    .tg1_on  (tg1_on),
+    .n1_on   (n1_on),
+    .n2_on   (n2_on),
+    .hold    (hold),
+    .clk_req (CLK_REQ)
+  );
+
+  // STATE
+  real    v_beam;          // PA - PB across Cp
+  int     polarity;        // +1 while PA is switched to VREC and PB to VSS
+  real    swap_wait;       // time the NVC comparator has seen the other sign
+  real    v_store;
+  real    i_l;             // L_EXT current from LX1 to LX2
+  real    i_p1;
+  real    i_p2;
+  real    i_beam_last;
+  real    i_rect_last;
+  real    t_now;
+  real    t_p1_end;        // end of the last P1 conduction
+  real    t_p2_zero;       // inductor current zero while P2 conducted
+  real    t_trig_due;
+  logic   trig_pending;
+  logic   armed;
+  logic   p2_open;
+  logic   tg1;             // switch states held over each step
+  logic   n1;
+  logic   n2;
+  logic   held;
+
+  // Energy into C_STORE and charge from V_CHIP since time zero, read by the testbenches
+  real    e_store;
+  real    q_chip;
+
+  initial begin
+    v_beam       = 0.0;
+    polarity     = 1;
+    swap_wait    = 0.0;
+    v_store      = vstore0;
+    i_l          = 0.0;
+    i_p1         = 0.0;
+    i_p2         = 0.0;
+    i_beam_last  = 0.0;
+    i_rect_last  = 0.0;
+    t_now        = 0.0;
+    t_p1_end     = -1.0;
+    t_p2_zero    = -1.0;
+    t_trig_due   = 0.0;
+    trig_pending = 1'b0;
+    armed        = 1'b0;
+    p2_open      = 1'b1;
+    trig         = 1'b0;
+    vm           = 1'b0;
+    e_store      = 0.0;
+    q_chip       = 0.0;
+    sample_switches();
+    drive_pins();
+  end
+
+  // INTEGRATOR
+  // The step is 10 ns while any SECE switch is away from its parked state or L_EXT carries
+  // current, and 1 us otherwise. A change of the sequencer's outputs ends the step at once,
+  // so the ring and the transfer start and stop on the clock edge.
+  always begin
+    fork
+      #((fast() ? STEP_FAST : STEP_SLOW) * 1e9);
+      @(tg1_on or n1_on or n2_on or hold);
+    join_any
+    disable fork;
+    advance($realtime * 1e-9 - t_now);
+  end
+
+  function automatic logic fast();
+    return tg1 || !n1 || !n2 || i_l != 0.0;
+  endfunction
+
+  task automatic sample_switches();
+    tg1  = (tg1_on === 1'b1);
+    n1   = (n1_on !== 1'b0);
+    n2   = (n2_on !== 1'b0);
+    held = (hold === 1'b1);
+  endtask
+
+  task automatic advance(input real dt);
+    real i_in;
+    real i_rect;
+    real v_rec;
+    real v_lx1;
+    real v_lx2;
+    real r_path;
+    real v_store_last;
+    logic lx2_free;
+
+    if (dt <= 0.0)
+      return;
+    t_now = t_now + dt;
+
+    // CHARGE ON CP FROM THE BEAM
+    i_in        = 0.5 * (i_beam_last + IBEAM);
+    i_beam_last = IBEAM;
+    v_beam      = v_beam + i_in * dt / cp;
+
+    // RING AND TRANSFER THROUGH L_EXT
+    v_lx1    = tg1 ? polarity * v_beam : 0.0;
+    lx2_free = !n1 && i_l <= 0.0 && p2_open;
+    v_lx2    = n1 ? 0.0 : v_store;
+    r_path   = r_ext + (tg1 ? r_ring : r_transfer);
+    if (lx2_free)
+      i_l = 0.0;
+    else
+      i_l = (i_l + dt / l_ext * (v_lx1 - v_lx2)) / (1.0 + dt * r_path / l_ext);
+    if (tg1)
+      v_beam = v_beam - polarity * i_l * dt / cp;
+
+    // P2 ACTIVE DIODE
+    // P2 conducts while the current flows into V_STORE and opens t_p2_off after its zero.
+    i_p2 = 0.0;
+    if (!n1) begin
+      if (i_l > 0.0) begin
+        p2_open   = 1'b0;
+        t_p2_zero = -1.0;
+      end else if (!p2_open) begin
+        if (t_p2_zero < 0.0)
+          t_p2_zero = t_now;
+        if (t_now - t_p2_zero >= t_p2_off) begin
+          p2_open = 1'b1;
+          i_l     = 0.0;
+        end
+      end
+      i_p2 = p2_open ? 0.0 : i_l;
+    end else begin
+      p2_open = 1'b1;
+    end
+
+    // P1 REGULATED DROP
+    // Backward Euler on Cp, so the step may exceed the RC of Cp and P1.
+    i_p1  = 0.0;
+    v_rec = polarity * v_beam;
+    if (!held && v_rec > v_store + v_p1) begin
+      i_p1   = (v_rec - v_store - v_p1) / (dt / cp + r_nvc + r_p1);
+      v_beam = v_beam - polarity * i_p1 * dt / cp;
+    end
+
+    // C_STORE
+    v_store_last = v_store;
+    v_store      = v_store + (i_p1 + i_p2) * dt / cstore;
+    e_store      = e_store + 0.5 * (v_store + v_store_last) * (i_p1 + i_p2) * dt;
+
+    // QUIESCENT CURRENT FROM V_CHIP
+    q_chip = q_chip + i_q * dt;
+
+    // NVC COMPARATOR
+    // Frozen by HOLD. The pairs swap t_nvc after PA - PB changes sign.
+    if (!held && v_beam * polarity < 0.0) begin
+      swap_wait = swap_wait + dt;
+      if (swap_wait >= t_nvc) begin
+        polarity  = -polarity;
+        swap_wait = 0.0;
+      end
+    end else begin
+      swap_wait = 0.0;
+    end
+
+    // VM
+    if (i_p1 > 0.0) begin
+      vm       = 1'b1;
+      t_p1_end = t_now;
+    end else if (vm && t_now - t_p1_end >= t_p1_off) begin
+      vm = 1'b0;
+    end
+
+    // DETECTOR
+    // A fall of the rectified beam current through zero is the end of P1 conduction where P1
+    // conducted in this half cycle, and the peak of V_REC where it did not.
+    v_rec  = polarity * v_beam;
+    i_rect = polarity * i_in;
+    if (vm)
+      armed = 1'b1;
+    if (v_rec < V_LOW) begin
+      armed        = 1'b0;
+      trig_pending = 1'b0;
+      trig         = 1'b0;
+    end else if (i_rect_last > 0.0 && i_rect <= 0.0 && !trig && !trig_pending) begin
+      if (armed) begin
+        trig_pending = 1'b1;
+        t_trig_due   = t_now + t_trig_zero;
+      end else if (v_rec > V_FLOOR) begin
+        trig_pending = 1'b1;
+        t_trig_due   = t_now + t_trig_peak;
+      end
+    end
+    if (trig_pending && t_now >= t_trig_due - 0.5 * STEP_FAST) begin
+      trig_pending = 1'b0;
+      trig         = 1'b1;
+    end
+    i_rect_last = i_rect;
+
+    sample_switches();
+    drive_pins();
+  endtask
+
+  // PINS
+  task automatic drive_pins();
+    real v_rec;
+    v_rec  = polarity * v_beam - r_nvc * (i_p1 + (tg1 ? i_l : 0.0));
+    VREC   = v_rec;
+    PA     = polarity > 0 ? v_beam : 0.0;
+    PB     = polarity > 0 ? 0.0 : -v_beam;
+    VSTORE = v_store;
+    LX1    = tg1 ? v_rec : 0.0;
+    LX2    = n1 ? 0.0 : (p2_open ? LX1 : v_store);
+  endtask
+
+endmodule
