@@ -51,14 +51,28 @@ module hadsece_board #(
   // SOC CLOCK
   // A free-running 4 MHz oscillator gated glitch-free on its falling edge. The request is
   // delayed by CLOCK_START on its rise only, as in the transistor benches.
+  localparam real HALF = 125.0;
+
   logic clock_free = 1'b0;
   logic request = 1'b0;
   logic enable = 1'b0;
+  logic free_running = 1'b0;    // clock runs without a request
 
-  always #125 clock_free = ~clock_free;
+  // The oscillator keeps the phase that it would have run with from time zero, but is only
+  // simulated while it is requested or enabled, because its edges would cost more than the
+  // whole channel between extractions.
+  always begin
+    real phase;
+    wait (request || enable || free_running);
+    phase = $realtime - HALF * $floor($realtime / HALF);
+    #(HALF - phase);
+    clock_free = ($rtoi($realtime / HALF + 0.5) % 2 == 1);
+  end
+
+  real clock_start = CLOCK_START;
 
   always @(posedge CLK_REQ) begin
-    #(CLOCK_START * 1e9);
+    #(clock_start * 1e9);
     request = (CLK_REQ === 1'b1);
   end
 
@@ -66,7 +80,7 @@ module hadsece_board #(
     request <= #10 1'b0;
 
   always @(negedge clock_free)
-    enable <= request;
+    enable <= request || free_running;
 
   assign CLK = clock_free & enable;
 

@@ -29,6 +29,7 @@ module hadsece_model (
   // | l_ext       | model   | 2.2e-3   | L_EXT, H                                                    |
   // | r_ext       | model   | 13.8     | series resistance of L_EXT, ohm                             |
   // | vstore0     | model   | 1.2      | V_STORE at time zero, V                                     |
+  // | r_load      | model   | 0        | load on V_STORE, ohm, 0 for none                            |
   // | freq        | board   | 120      | beam frequency, Hz                                          |
   // | vpoc        | board   | 1.6      | open-circuit amplitude of the beam, V                       |
   // | count       | board   | 51       | COUNT                                                       |
@@ -37,7 +38,7 @@ module hadsece_model (
   // | t_nvc       | model   | 7e-6     | NVC swap after PA - PB crosses zero, s                      |
   // | v_p1        | model   | 6.84e-3  | P1 drop at zero current, V                                  |
   // | r_p1        | model   | 5.8      | slope of P1's drop, ohm                                     |
-  // | t_p1_off    | model   | 20e-6    | VM falls this long after the beam current zero, s           |
+  // | t_p1_off    | model   | 71.6e-6  | VM falls this long after the beam current zero, s           |
   // | t_trig_zero | model   | 71.6e-6  | TRIG after the beam current zero that ends P1 conduction, s |
   // | t_trig_peak | model   | 93e-6    | TRIG after the V_REC peak where P1 never conducted, s       |
   // | r_ring      | model   | 2.5      | ring loop on chip (TG1, N1 and the NVC path), ohm           |
@@ -62,11 +63,12 @@ module hadsece_model (
   real l_ext       = setting("l_ext", 2.2e-3);
   real r_ext       = setting("r_ext", 13.8);
   real vstore0     = setting("vstore0", 1.2);
+  real r_load      = setting("r_load", 0.0);
   real r_nvc       = setting("r_nvc", 1.5);
   real t_nvc       = setting("t_nvc", 7e-6);
   real v_p1        = setting("v_p1", 6.84e-3);
   real r_p1        = setting("r_p1", 5.8);
-  real t_p1_off    = setting("t_p1_off", 20e-6);
+  real t_p1_off    = setting("t_p1_off", 71.6e-6);
   real t_trig_zero = setting("t_trig_zero", 71.6e-6);
   real t_trig_peak = setting("t_trig_peak", 93e-6);
   real r_ring      = setting("r_ring", 2.5);
@@ -155,8 +157,7 @@ module hadsece_model (
   end
 
   // INTEGRATOR
-  // The step is 10 ns while any SECE switch is away from its parked state or L_EXT carries
-  // current, and 1 us otherwise. A change of the sequencer's outputs ends the step at once,
+  // The step is 10 ns while TG1 is closed or L_EXT carries current, and 1 us otherwise. A change of the sequencer's outputs ends the step at once,
   // so the ring and the transfer start and stop on the clock edge.
   always begin
     fork
@@ -168,7 +169,7 @@ module hadsece_model (
   end
 
   function automatic logic fast();
-    return tg1 || !n1 || !n2 || i_l != 0.0;
+    return tg1 || i_l != 0.0;
   endfunction
 
   task automatic sample_switches();
@@ -206,6 +207,11 @@ module hadsece_model (
       i_l = 0.0;
     else
       i_l = (i_l + dt / l_ext * (v_lx1 - v_lx2)) / (1.0 + dt * r_path / l_ext);
+
+    // A current left circulating in the parked switches (after a reset in the ring) decays
+    // without end in this form, so it is cleared below 1 nA to let the step grow again.
+    if (!tg1 && n1 && n2 && i_l < 1e-9 && i_l > -1e-9)
+      i_l = 0.0;
     if (tg1)
       v_beam = v_beam - polarity * i_l * dt / cp;
 
@@ -238,10 +244,12 @@ module hadsece_model (
       v_beam = v_beam - polarity * i_p1 * dt / cp;
     end
 
-    // C_STORE
+    // C_STORE AND ITS LOAD
     v_store_last = v_store;
     v_store      = v_store + (i_p1 + i_p2) * dt / cstore;
     e_store      = e_store + 0.5 * (v_store + v_store_last) * (i_p1 + i_p2) * dt;
+    if (r_load > 0.0)
+      v_store = v_store / (1.0 + dt / (r_load * cstore));
 
     // QUIESCENT CURRENT FROM V_CHIP
     q_chip = q_chip + i_q * dt;
