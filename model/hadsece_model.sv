@@ -41,15 +41,24 @@ module hadsece_model (
   // | t_p1_off    | model   | 71.6e-6  | VM falls this long after the beam current zero, s           |
   // | t_trig_zero | model   | 71.6e-6  | TRIG after the beam current zero that ends P1 conduction, s |
   // | t_trig_peak | model   | 93e-6    | TRIG after the V_REC peak where P1 never conducted, s       |
-  // | r_ring      | model   | 2.5      | ring loop on chip (TG1, N1 and the NVC path), ohm           |
-  // | r_transfer  | model   | 37       | transfer path on chip (N2 and P2), ohm                      |
-  // | t_p2_off    | model   | 50e-9    | P2 opens this long after the inductor current zero, s       |
+  // | r_ring      | model   | 5.4      | ring loop on chip (TG1, N1 and the NVC path), ohm           |
+  // | r_transfer  | model   | 41       | transfer path on chip (N2 and P2), ohm                      |
+  // | t_p2_off    | model   | 0.49e-6  | P2 opens this long after the inductor current zero, s       |
   // | i_q         | model   | 0.66e-6  | quiescent current from V_CHIP, A                            |
   //
-  // Every chip default above is a default only. They come from these tt schematic figures:
-  // the NVC switch sizes (0.6 ohm each at V_REC = 0) and comparator delay (5.7 to 8.7 us),
-  // P1's drop at the peak current (p1 bench), TRIG delays (p1 and pkd benches), the ring
-  // residual (extract bench), the transfer efficiency (sece bench), and the idle current.
+  // Every chip default above is a default only, taken from the transistor benches at tt on
+  // the schematic:
+  // - r_nvc from the NVC switch sizes (0.6 ohm each at V_REC = 0, more at V_STORE), and t_nvc
+  //   from the comparator's delay at 1 mV (5.7 to 8.7 us over the corners)
+  // - v_p1 and r_p1 from P1's drop of 7.05 mV at 36.2 uA and 7.30 mV at 79 uA (p1 bench)
+  // - t_trig_zero from TRIG 71.6 us after the current zero (p1 bench), and t_p1_off equal to
+  //   it, because TRIG follows the fall of VM_H at once (pkd bench, zc_delay_us = 0)
+  // - t_trig_peak from TRIG 92.9 us after a 1.0 V peak (pkd bench)
+  // - r_ring from the residual of 40.5 mV 1 us after the opening (extract bench). It also
+  //   carries the 1 ohm of beam leads of that bench, which the model's beam does not have.
+  // - r_transfer from the transfer efficiency of 0.883, and t_p2_off from P2's gate falling
+  //   0.49 us after the inductor current zero (sece bench)
+  // - i_q from the idle current of 0.663 uA (idle bench)
 
   function automatic real setting(input string name, input real value);
     real given;
@@ -71,9 +80,9 @@ module hadsece_model (
   real t_p1_off    = setting("t_p1_off", 71.6e-6);
   real t_trig_zero = setting("t_trig_zero", 71.6e-6);
   real t_trig_peak = setting("t_trig_peak", 93e-6);
-  real r_ring      = setting("r_ring", 2.5);
-  real r_transfer  = setting("r_transfer", 37.0);
-  real t_p2_off    = setting("t_p2_off", 50e-9);
+  real r_ring      = setting("r_ring", 5.4);
+  real r_transfer  = setting("r_transfer", 41.0);
+  real t_p2_off    = setting("t_p2_off", 0.49e-6);
   real i_q         = setting("i_q", 0.66e-6);
 
   // Detector levels of the transistor block, fixed by design
@@ -127,9 +136,11 @@ module hadsece_model (
   logic   n2;
   logic   held;
 
-  // Energy into C_STORE and charge from V_CHIP since time zero, read by the testbenches
-  real    e_store;
-  real    q_chip;
+  // Totals since time zero, read by the testbenches
+  real    e_store;         // energy into C_STORE
+  real    q_store;         // charge into C_STORE
+  real    q_inductor;      // charge through L_EXT
+  real    q_chip;          // charge from V_CHIP
 
   initial begin
     v_beam       = 0.0;
@@ -151,6 +162,8 @@ module hadsece_model (
     trig         = 1'b0;
     vm           = 1'b0;
     e_store      = 0.0;
+    q_store      = 0.0;
+    q_inductor   = 0.0;
     q_chip       = 0.0;
     sample_switches();
     drive_pins();
@@ -214,6 +227,7 @@ module hadsece_model (
       i_l = 0.0;
     if (tg1)
       v_beam = v_beam - polarity * i_l * dt / cp;
+    q_inductor = q_inductor + i_l * dt;
 
     // P2 ACTIVE DIODE
     // P2 conducts while the current flows into V_STORE and opens t_p2_off after its zero.
@@ -248,6 +262,7 @@ module hadsece_model (
     v_store_last = v_store;
     v_store      = v_store + (i_p1 + i_p2) * dt / cstore;
     e_store      = e_store + 0.5 * (v_store + v_store_last) * (i_p1 + i_p2) * dt;
+    q_store      = q_store + (i_p1 + i_p2) * dt;
     if (r_load > 0.0)
       v_store = v_store / (1.0 + dt / (r_load * cstore));
 

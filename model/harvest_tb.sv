@@ -22,6 +22,22 @@ module harvest_tb;
     .sece_en(sece_en)
   );
 
+  // FIRST TRANSFER
+  // From the opening of N1 at the end of the first ring to its closing at the park.
+  real transfer_store;
+  real transfer_inductor;
+
+  initial begin
+    real q_store;
+    real q_inductor;
+    @(negedge channel.sequencer.n1_on);
+    q_store    = channel.q_store;
+    q_inductor = channel.q_inductor;
+    @(posedge channel.sequencer.n1_on);
+    transfer_store    = channel.q_store - q_store;
+    transfer_inductor = channel.q_inductor - q_inductor;
+  end
+
   // WINDOWS OF THE TRANSISTOR BENCH
   // VM-SECE from Cp = 0 over one period from 0.3 ms, which holds both extractions. SECE_EN
   // falls 0.17 ms after the first period, and VM-only is measured over the third half-period
@@ -68,6 +84,8 @@ module harvest_tb;
     $display("vstore_vm_start_v = %.6f", vstore_vm_start);
     $display("e_vm_nj = %.4f", e_vm * 1e9);
     $display("gain = %.4f", e_sece / e_vm);
+    $display("transfer_store_nc = %.4f", transfer_store * 1e9);
+    $display("transfer_inductor_nc = %.4f", transfer_inductor * 1e9);
     $finish;
   end
 
