@@ -38,13 +38,13 @@ module hadsece_model (
   // | t_nvc       | model   | 7e-6     | NVC swap after PA - PB crosses zero, s                      |
   // | v_p1        | model   | 6.84e-3  | P1 drop at zero current, V                                  |
   // | r_p1        | model   | 5.8      | slope of P1's drop, ohm                                     |
-  // | t_p1_off    | model   | 71.6e-6  | VM falls this long after the beam current zero, s           |
+  // | t_p1_off    | model   | 71.6e-6  | P1 turns off (VM falls) this long after the current zero, s |
   // | t_trig_zero | model   | 71.6e-6  | TRIG after the beam current zero that ends P1 conduction, s |
   // | t_trig_peak | model   | 93e-6    | TRIG after the V_REC peak where P1 never conducted, s       |
   // | r_ring      | model   | 5.4      | ring loop on chip (TG1, N1 and the NVC path), ohm           |
   // | r_transfer  | model   | 41       | transfer path on chip (N2 and P2), ohm                      |
   // | t_p2_off    | model   | 0.49e-6  | P2 opens this long after the inductor current zero, s       |
-  // | i_q         | model   | 0.66e-6  | quiescent current from V_CHIP, A                            |
+  // | i_q         | model   | 0.663e-6 | quiescent current from V_CHIP, A                            |
   //
   // Every chip default above is a default only, taken from the transistor benches at tt on
   // the schematic:
@@ -83,7 +83,7 @@ module hadsece_model (
   real r_ring      = setting("r_ring", 5.4);
   real r_transfer  = setting("r_transfer", 41.0);
   real t_p2_off    = setting("t_p2_off", 0.49e-6);
-  real i_q         = setting("i_q", 0.66e-6);
+  real i_q         = setting("i_q", 0.663e-6);
 
   // Detector levels of the transistor block, fixed by design
   localparam real V_LOW   = 25e-3;   // TRIG clears and the detector re-arms below this V_REC
@@ -170,8 +170,9 @@ module hadsece_model (
   end
 
   // INTEGRATOR
-  // The step is 10 ns while TG1 is closed or L_EXT carries current, and 1 us otherwise. A change of the sequencer's outputs ends the step at once,
-  // so the ring and the transfer start and stop on the clock edge.
+  // The step is 10 ns while TG1 is closed or L_EXT carries current, and 1 us otherwise. A
+  // change of the sequencer's outputs ends the step at once, so the ring and the transfer
+  // start and stop on the clock edge.
   always begin
     fork
       #((fast() ? STEP_FAST : STEP_SLOW) * 1e9);
@@ -220,14 +221,14 @@ module hadsece_model (
       i_l = 0.0;
     else
       i_l = (i_l + dt / l_ext * (v_lx1 - v_lx2)) / (1.0 + dt * r_path / l_ext);
+    if (tg1)
+      v_beam = v_beam - polarity * i_l * dt / cp;
+    q_inductor = q_inductor + i_l * dt;
 
     // A current left circulating in the parked switches (after a reset in the ring) decays
     // without end in this form, so it is cleared below 1 nA to let the step grow again.
     if (!tg1 && n1 && n2 && i_l < 1e-9 && i_l > -1e-9)
       i_l = 0.0;
-    if (tg1)
-      v_beam = v_beam - polarity * i_l * dt / cp;
-    q_inductor = q_inductor + i_l * dt;
 
     // P2 ACTIVE DIODE
     // P2 conducts while the current flows into V_STORE and opens t_p2_off after its zero.
