@@ -11,8 +11,6 @@ module logic_tb;
   logic       RST_N;
   logic       SECE_EN;
   logic [6:0] COUNT;
-  logic [6:0] count_default;
-  logic       sece_default;
 
   hadsece_model channel (
     .PA(PA), .PB(PB), .VREC(VREC), .VSTORE(VSTORE), .LX1(LX1), .LX2(LX2),
@@ -21,8 +19,7 @@ module logic_tb;
   );
 
   hadsece_board board (
-    .cp(channel.cp), .CLK_REQ(CLK_REQ), .IBEAM(IBEAM), .CLK(CLK), .count(count_default),
-    .sece_en(sece_default)
+    .cp(channel.cp), .CLK_REQ(CLK_REQ), .IBEAM(IBEAM), .CLK(CLK), .count(), .sece_en()
   );
 
   // Sequencer outputs without a pin of their own
