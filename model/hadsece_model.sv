@@ -213,10 +213,12 @@ module hadsece_model (
     v_beam      = v_beam + i_in * dt / cp;
 
     // RING AND TRANSFER THROUGH L_EXT
+    // Where N1 is closed outside the ring (parked after a reset), the loop through N1 and N2 is
+    // taken as r_ring, the nearest of the fitted resistances.
     v_lx1    = tg1 ? polarity * v_beam : 0.0;
     lx2_free = !n1 && i_l <= 0.0 && p2_open;
     v_lx2    = n1 ? 0.0 : v_store;
-    r_path   = r_ext + (tg1 ? r_ring : r_transfer);
+    r_path   = r_ext + (n1 ? r_ring : r_transfer);
     if (lx2_free)
       i_l = 0.0;
     else
