@@ -316,3 +316,16 @@ Fourth peak cut off by the end of the peak bench
    At ss_cold the fourth TRIG came 134 us after the peak at 16.667 ms and the run ended at
    16.8 ms. The run now ends at 17 ms, past the 150 us allowed for TRIG and the 50 us of clock
    start.
+
+Tracking error from trapezoidal ringing on Cp
+   Two of 30 mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV of tracking
+   error. Before the swap, PA alternated between +0.53 and -0.53 mV at every 2 us time point,
+   about 0.9 mA through the conducting low-side switch. The NVC holds Cp against VSS through
+   0.6 ohm, a 10 ns time constant, and the trapezoidal rule does not damp a mode that fast at a
+   2 us step. When the swap changed which switch held PA, the ringing current of the last point
+   landed on Cp and PA jumped to -58 mV, which no charge in the circuit supplies. At a 1 us step
+   the ringing happened to be small and the samples read 4.6 and 5.3 mV. Gear integration gives
+   4.5 and 4.9 mV at 2 us and 4.7 and 5.0 mV at 1 us, and it moves the other samples by 0.4 mV
+   at most, so the comparator itself is not step-sensitive. The tracking benches now use Gear, with the
+   step unchanged. The channel benches gave the same energies within 0.15% with either method,
+   so they keep the trapezoidal rule.

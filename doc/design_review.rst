@@ -169,10 +169,12 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
        corner. ``make range-sweep`` (both crossings of Cp and frequency, and V_STORE 0.8 and
        1.5 V, at every corner) is recorded in the recorded runs.
    * - 22
-     - Two mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV of tracking error,
-       because ngspice steps over a whole swap in one 1.3 us step; at a 1 us step they read 4.6
-       and 5.3 mV.
-     - Blocks tracking on the drawn NVC
-     - None yet. The swap of the drawn comparator must be made insensitive to the step, and the
-       bench keeps its 2 us step.
-     - Row tracking, pending with its figures.
+     - Two mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV of tracking error
+       at the bench's 2 us step, and 4.6 and 5.3 mV at 1 us.
+     - Blocked tracking on the drawn NVC
+     - The error came from the trapezoidal rule, not from the comparator. The NVC holds Cp
+       against VSS through 0.6 ohm, a 10 ns time constant, and the trapezoidal rule keeps such a
+       node ringing undamped at a 2 us step. At a swap the ringing current landed on Cp. The
+       tracking benches now integrate with Gear at the same 2 us step.
+     - Row tracking (30 samples at every corner, extracted NVC). The same 30 samples at tt with
+       Gear at 2 us and at 1 us are in the recorded runs.

@@ -146,14 +146,27 @@ highest V_REC (at the turn-on of P1) stayed within 77 mV of V_STORE, inside the 
      - 286.84 nJ, 0.938
      - 285.40 nJ, 0.933
      - 285.12 nJ, 0.932
-   * - 30 nF, 120 Hz, count 51, V_STORE 0.8 V
+   * - 17 nF, 160 Hz, count 38, V_STORE 0.8 V
      - 73.83 nJ, 0.969
      - 73.61 nJ, 0.967
      - 73.31 nJ, 0.963
-   * - 30 nF, 120 Hz, count 51, V_STORE 1.5 V
+   * - 49 nF, 90 Hz, count 65, V_STORE 0.8 V
+     - 213.25 nJ, 0.971
+     - 212.86 nJ, 0.970
+     - 212.21 nJ, 0.967
+   * - 17 nF, 160 Hz, count 38, V_STORE 1.5 V
      - 114.73 nJ, 0.918
      - 112.38 nJ, 0.899
      - 113.35 nJ, 0.907
+   * - 49 nF, 90 Hz, count 65, V_STORE 1.5 V
+     - 327.29 nJ, 0.909
+     - 312.05 nJ, 0.866
+     - 325.49 nJ, 0.904
+
+The V_STORE cases ran at both beams of the rows range_small_beam and range_large_beam, because
+``--at vstore0`` adds to each row's own point. An earlier version of this table showed only the
+17 nF runs, under a wrong label of 30 nF and 120 Hz. The lowest fraction of the sweep is 0.866,
+at ss_cold with 49 nF and V_STORE 1.5 V.
 
 Tracking, 300 samples
 ---------------------
@@ -170,6 +183,41 @@ Residual against the time step
 58.955 mV with a 1 us step (hand run of the bench's deck, schematic, commit 512ab0e). The fast-clock
 residual is 58.2 to 58.9 mV over the three corners on the schematic and 58.3 mV at tt on the
 extracted blocks.
+
+Tracking against the integration method
+---------------------------------------
+
+Extracted NVC, tt, 30 fixed-seed samples of ``signoff sim track --samples 30``, commit a1142fd and
+the commit before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration, maximum step
+     - Largest error over the samples
+     - Samples 23 and 24
+     - User time of the 30 runs
+   * - Trapezoidal, 2 us
+     - 4.28 to 116.93 mV
+     - 116.93, 34.92 mV
+     - not recorded
+   * - Gear, 2 us
+     - 4.10 to 7.44 mV
+     - 4.53, 4.93 mV
+     - 615 s
+   * - Gear, 1 us (``--at maxstep=1u``)
+     - 4.10 to 7.42 mV
+     - 4.67, 4.98 mV
+     - 1010 s
+
+Outside samples 2, 23 and 24 the trapezoidal and Gear figures differ by 0.4 mV at most. In sample
+23 at the 2 us step, PA alternated between +0.53 and -0.53 mV from one time point to the next
+before the swap, which is about 0.9 mA through the 0.6 ohm switch. A hand run of the same deck
+gives 4.61 mV with the trapezoidal rule at 1 us and 4.53 and 4.67 mV with Gear at 2 and 1 us.
+
+``harvest`` at tt on the extracted blocks gives 176.688 nJ, 54.252 nJ and a gain of 3.2568 with
+the bench's trapezoidal rule, and 176.735 nJ, 54.328 nJ and 3.2531 with Gear (hand run of the
+same deck), so the channel benches keep the trapezoidal rule.
 
 CPU time of CI
 --------------
