@@ -116,10 +116,15 @@ module logic_tb;
   // VM while a half cycle runs, for the peak case
   always @(posedge vm) vm_seen = 1'b1;
 
+  // Lowest beam pin, sampled every 10 ns
+  real lowest_pin = 0.0;
+  always #10 if (PA < lowest_pin || PB < lowest_pin) lowest_pin = (PA < PB) ? PA : PB;
+
   // STIMULUS
   // Each task below starts at a current zero and returns at the next one. The extraction
   // that a task checks follows the zero that it starts at.
   real half;
+  int  previous_extractions;
 
   initial begin
     RST_N   = 1'b0;
@@ -186,6 +191,10 @@ module logic_tb;
     check(vm_seen === 1'b0, "peak: VM never rose in the half cycle");
 
     // Reset in the ring
+    // The coil still carries current at the release, so no extraction may start before TRIG
+    // has fallen, and the beam pins must stay inside their -0.3 V limit.
+    previous_extractions = extractions;
+    lowest_pin = 0.0;
     fork
       begin
         @(posedge tg1_on);
@@ -207,6 +216,10 @@ module logic_tb;
     wait_until($realtime + half / 2);
     check(reset_applied === 1'b1, "reset: applied in the ring and released");
     check(channel.i_l == 0.0, "reset: no current left in L_EXT");
+    check(extractions == previous_extractions + 1, "reset: no extraction restarted before TRIG falls");
+    check(lowest_pin >= -0.3, $sformatf("reset: PA and PB above -0.3 V, lowest %.3f V", lowest_pin));
+    wait_until($realtime + half / 2);
+    extraction("first after the reset", 51, 2e-6);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

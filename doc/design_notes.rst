@@ -329,3 +329,14 @@ Tracking error from trapezoidal ringing on Cp
    at most, so the comparator itself is not step-sensitive. The tracking benches now use Gear, with the
    step unchanged. The channel benches gave the same energies within 0.15% with either method,
    so they keep the trapezoidal rule.
+
+Extraction restarted by a reset inside the ring
+   The sequencer's armed flag is set asynchronously while TRIG is low, and RST_N set it too. A
+   reset during a ring, with TRIG still high, therefore left the sequencer armed, and at the
+   release it started a new extraction while N1 and N2 were still returning the coil's current
+   to VSS. The model showed PA or PB at -0.469 V after a 3 us reset and -0.183 V after 102 us.
+   The synchroniser now resets to TRIG high, and a recovery flag that the reset clears is set
+   only by a sampled low of TRIG, so no extraction starts before the next TRIG. The sequencer
+   asks for the clock until then. In the sequencer bench the same reset now leaves the beam
+   pins at 0 V and the next extraction runs normally.
+

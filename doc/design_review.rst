@@ -178,3 +178,13 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
        tracking benches now integrate with Gear at the same 2 us step.
      - Row tracking (30 samples at every corner, extracted NVC). The same 30 samples at tt with
        Gear at 2 us and at 1 us are in the recorded runs.
+   * - 23
+     - RST_N set the sequencer's armed flag while TRIG was high, so a reset inside a ring started
+       a new extraction at its release with current still in L_EXT. In the model a 3 us reset
+       drove PA or PB to -0.469 V, past the pin limit of -0.3 V.
+     - Degrades robustness (substrate injection at a reset)
+     - No extraction starts after a reset until the sequencer has sampled TRIG low. It requests
+       the clock until then.
+     - Sequencer bench (checks on the restart and the lowest beam pin after a reset in the
+       ring), row logic_bench.
+

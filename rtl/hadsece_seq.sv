@@ -25,13 +25,15 @@ module hadsece_seq (
   logic [6:0] cycles;
   logic       armed;
   logic       arm_n;
+  logic       settled;
   logic       start;
   logic       finish;
 
   // SYNCHRONISERS
+  // TRIG is taken as high through a reset, so only a sampled low can settle the recovery below.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      trig_sync <= 2'b00;
+      trig_sync <= 2'b11;
       vm_sync   <= 2'b00;
     end else begin
       trig_sync <= {trig_sync[0], trig};
@@ -49,7 +51,16 @@ module hadsece_seq (
     else if (start || finish)
       armed <= 1'b0;
 
-  assign start  = (state == IDLE) && armed && trig_sync[1] && !vm_sync[1];
+  // RESET RECOVERY
+  // A reset inside a ring leaves current in L_EXT, which N1 and N2 return to VSS. No extraction
+  // starts until TRIG has been sampled low after the reset, by which time the coil is empty.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      settled <= 1'b0;
+    else if (!trig_sync[1])
+      settled <= 1'b1;
+
+  assign start  = (state == IDLE) && settled && armed && trig_sync[1] && !vm_sync[1];
   assign finish = (state == TRANSFER) && (cycles == length);
 
   // EXTRACTION
@@ -106,7 +117,8 @@ module hadsece_seq (
   // CLOCK REQUEST
   // Raised from TRIG, not from VM, and held low in VM-only operation. A clock that starts
   // within 50 us of TRIG costs well under 0.1 nJ an extraction, and a clock from VM would
-  // run for the whole of P1 conduction.
-  assign clk_req = rst_n && ((sece_en && armed && trig) || state != IDLE);
+  // run for the whole of P1 conduction. After a reset the clock is also requested until TRIG
+  // has been sampled low.
+  assign clk_req = rst_n && ((sece_en && armed && trig) || state != IDLE || !settled);
 
 endmodule

@@ -87,7 +87,7 @@ device generators (`make layout`) and pass DRC and LVS in their own configuratio
 | VDIG | supply | 1.62 to 1.98 V | Logic supply of the sequencer and its cells |
 | VSS | ground | 0 V | |
 | CLK | in, VDIG | 4 MHz within 1% | Sequencer clock, running within 50 us of CLK_REQ |
-| CLK_REQ | out, VDIG | | Asks the SoC for CLK from TRIG to the end of the extraction |
+| CLK_REQ | out, VDIG | | Asks the SoC for CLK from TRIG to the end of the extraction, and after RST_N until TRIG is sampled low |
 | RST_N | in, VDIG | | Asynchronous reset. TG1 and P2 open, N1 and N2 closed |
 | SECE_EN | in, VDIG | | 1 selects VM-SECE, 0 selects VM-only |
 | COUNT[6:0] | in, VDIG | 1 to 127 | TG1/N1 on-time in clock cycles, 51 for Cp = 30 nF |
