@@ -5,7 +5,7 @@ RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all rtl layout extract plots harvest flow test crossings harvest-mismatch range-sweep track-mismatch clean
+.PHONY: all rtl layout extract plots datasheet harvest flow test crossings harvest-mismatch range-sweep track-mismatch clean
 
 all: rtl layout extract
 
@@ -56,9 +56,31 @@ harvest: rtl extract
 flow:
 	tclsh flow/run.tcl build/flow
 
+# DATASHEET CURVES
+# Harvest runs at typical over V_STORE and over the beam's open-circuit amplitude, and one
+# extraction's waveforms, drawn into doc/ by doc/plot_datasheet.tcl.
+DATASHEET_RUNS := build/runs/datasheet_vstore.log build/runs/datasheet_vpoc.log \
+  build/runs/datasheet_wave.log
+
+datasheet: $(DATASHEET_RUNS)
+	tclsh doc/plot_datasheet.tcl
+
+build/runs/datasheet_vstore.log: | rtl layout extract
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim signoff/hadsece.toml harvest --corner tt \
+	  --at vstore0=0.8,1.0,1.2,1.5 -j 2 --out build/runs/datasheet_vstore
+
+build/runs/datasheet_vpoc.log: | rtl layout extract
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim signoff/hadsece.toml harvest --corner tt \
+	  --at vpoc=1.4,1.6,2.0,2.4 -j 2 --out build/runs/datasheet_vpoc
+
+build/runs/datasheet_wave.log: | rtl layout extract
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim bench/datasheet.toml wave --corner tt -j 1 \
+	  --out build/runs/datasheet_wave
+
 # RECORDED RUNS
 # Runs that CI does not repeat, one log each in build/runs/ for doc/runs.rst. They are
-# independent, so `make -j8 NAME` runs them side by side.
+# independent, so `make -j8 NAME` runs them side by side. scripts/record.tcl keeps the log of a
+# run whose rows miss, and fails a run that stops before its report.
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ff_hot_low ss_cold_rc_low ff_hot_rc_high
 SHORTEST := track p1 pkd startup sece
@@ -77,24 +99,22 @@ range-sweep: $(RANGE_LOGS)
 track-mismatch: build/runs/track_300.log
 
 build/runs/crossing_%.log: | rtl layout extract
-	mkdir -p $(dir $@)
-	$(SIGNOFF) sim bench/crossings.toml $(firstword $(subst @, ,$*)) \
-	  --corner $(lastword $(subst @, ,$*)) --samples 0 -j 1 --out build/runs/crossing_$* > $@ 2>&1
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim bench/crossings.toml $(firstword $(subst @, ,$*)) \
+	  --corner $(lastword $(subst @, ,$*)) --samples 0 -j 1 --out build/runs/crossing_$*
 
 build/runs/mismatch_harvest_%.log: | rtl layout extract
-	mkdir -p $(dir $@)
-	$(SIGNOFF) sim bench/mismatch.toml harvest --corner $* --samples 10 -j 2 \
-	  --out build/runs/mismatch_$* > $@ 2>&1
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim bench/mismatch.toml harvest --corner $* \
+	  --samples 10 -j 2 --out build/runs/mismatch_$*
 
 build/runs/range_%.log: | rtl layout extract
-	mkdir -p $(dir $@)
-	$(SIGNOFF) sim signoff/hadsece.toml range --corner $(firstword $(subst @, ,$*)) \
-	  $(call at_flags,$(lastword $(subst @, ,$*))) --samples 0 -j 1 --out build/runs/range_$* > $@ 2>&1
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim signoff/hadsece.toml range \
+	  --corner $(firstword $(subst @, ,$*)) $(call at_flags,$(lastword $(subst @, ,$*))) \
+	  --samples 0 -j 1 --out build/runs/range_$*
 
 # The schematic NVC, because one run of the extracted NVC costs three times as much.
 build/runs/track_300.log: | rtl layout extract
-	mkdir -p $(dir $@)
-	$(SIGNOFF) sim signoff/hadsece.toml track --corner tt --samples 300 --schematic --out build/runs/track_300 > $@ 2>&1
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim signoff/hadsece.toml track --corner tt \
+	  --samples 300 --schematic --out build/runs/track_300
 
 # TESTS
 test: rtl layout extract
