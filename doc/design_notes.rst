@@ -80,13 +80,18 @@ Channel benches three times slower on the drawn blocks
    of at most 50 fingers (``make extract``), which LVS and PEX accept. The extracted ``extract``
    bench then costs about 2.4 CPU minutes at tt, as on the schematic.
 
-Tracking of the drawn NVC moved with the time step
-   In CI, 2 of 30 mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV. In
-   sample 23 ngspice took one 1.3 us step across a whole swap, and PA and V_REC came out of it
-   at -58 mV, which no charge in the circuit can supply. With a 1 us maximum step the same
-   decks give 4.6 and 5.3 mV, and the schematic NVC stays within 8.65 mV in 300 samples. The
-   swap of the drawn comparator is therefore marginal against the solver's step control, and
-   the row stays pending until the circuit is mended; the bench keeps its 2 us step.
+Tracking error from trapezoidal ringing on Cp
+   Two of 30 mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV of tracking
+   error. Before the swap, PA alternated between +0.53 and -0.53 mV at every 2 us time point,
+   about 0.9 mA through the conducting low-side switch. The NVC holds Cp against VSS through
+   0.6 ohm, a 10 ns time constant, and the trapezoidal rule does not damp a mode that fast at a
+   2 us step. When the swap changed which switch held PA, the ringing current of the last point
+   landed on Cp and PA jumped to -58 mV, which no charge in the circuit supplies. At a 1 us step
+   the ringing happened to be small and the samples read 4.6 and 5.3 mV. Gear integration gives
+   4.5 and 4.9 mV at 2 us and 4.7 and 5.0 mV at 1 us, and it moves the other samples by 0.4 mV
+   at most, so the comparator itself is not step-sensitive. The tracking benches now use Gear, with the
+   step unchanged. The channel benches gave the same energies within 0.15% with either method,
+   so they keep the trapezoidal rule.
 
 Active diode
 ------------
@@ -317,19 +322,6 @@ Fourth peak cut off by the end of the peak bench
    16.8 ms. The run now ends at 17 ms, past the 150 us allowed for TRIG and the 50 us of clock
    start.
 
-Tracking error from trapezoidal ringing on Cp
-   Two of 30 mismatch samples of the extracted NVC at tt read 116.9 and 34.9 mV of tracking
-   error. Before the swap, PA alternated between +0.53 and -0.53 mV at every 2 us time point,
-   about 0.9 mA through the conducting low-side switch. The NVC holds Cp against VSS through
-   0.6 ohm, a 10 ns time constant, and the trapezoidal rule does not damp a mode that fast at a
-   2 us step. When the swap changed which switch held PA, the ringing current of the last point
-   landed on Cp and PA jumped to -58 mV, which no charge in the circuit supplies. At a 1 us step
-   the ringing happened to be small and the samples read 4.6 and 5.3 mV. Gear integration gives
-   4.5 and 4.9 mV at 2 us and 4.7 and 5.0 mV at 1 us, and it moves the other samples by 0.4 mV
-   at most, so the comparator itself is not step-sensitive. The tracking benches now use Gear, with the
-   step unchanged. The channel benches gave the same energies within 0.15% with either method,
-   so they keep the trapezoidal rule.
-
 Extraction restarted by a reset inside the ring
    The sequencer's armed flag is set asynchronously while TRIG is low, and RST_N set it too. A
    reset during a ring, with TRIG still high, therefore left the sequencer armed, and at the
@@ -339,4 +331,31 @@ Extraction restarted by a reset inside the ring
    only by a sampled low of TRIG, so no extraction starts before the next TRIG. The sequencer
    asks for the clock until then. In the sequencer bench the same reset now leaves the beam
    pins at 0 V and the next extraction runs normally.
+
+Flow setup failure on CLK_REQ
+   The first constraints gave TRIG and VM the SoC's 50 ns input delay, and the combinational path
+   from TRIG to CLK_REQ also carries CLK_REQ's 50 ns output delay, which left -1.7 ns against the
+   100 ns bound of an asynchronous input. TRIG and VM come from the detector on this die, so they
+   now have no outside delay. Setup slack is 47.7 ns.
+
+Model
+-----
+
+Ring started late in the model
+   With plain fixed steps the ring and the transfer began up to one 1 us step late, which moved
+   the VM-SECE energy by 0.6 nJ. A step now ends at every change of TG1, N1, N2 or HOLD.
+
+Clock edges cost more than the channel
+   A free-running 4 MHz clock is 8 million edges a second of beam. The model's board now
+   simulates the clock only while it is requested or set free-running, with the phase it would
+   have had from time zero.
+
+Step stuck at 10 ns after a reset in the ring
+   The current left in the parked loop of N1 and N2 decays without ever reaching zero in the
+   integration, so the fine step stayed on. The current is cleared below 1 nA.
+
+Sequencer bench blind to SECE_EN
+   The clock is gated by CLK_REQ, so the VM-only case never clocked the sequencer, and a
+   sequencer that ignored SECE_EN passed. That case now runs with a free-running clock. Of ten
+   sequencer slips tried on the bench by hand, this was the one it missed before the change.
 

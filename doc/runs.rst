@@ -219,6 +219,125 @@ gives 4.61 mV with the trapezoidal rule at 1 us and 4.53 and 4.67 mV with Gear a
 the bench's trapezoidal rule, and 176.735 nJ, 54.328 nJ and 3.2531 with Gear (hand run of the
 same deck), so the channel benches keep the trapezoidal rule.
 
+Sequencer through the stock flow
+--------------------------------
+
+``signoff sim flow`` (flow/run.tcl, the stock ORFS flow on sky130hd with NUM_CORES=2, then
+OpenSTA one corner at a time on the routed netlist and the flow's nominal SPEF), commit 6aaf0d4.
+The routed sequencer has 128 logic cells (25 flip-flops) and 70 tap cells in 1682 um2 of cells,
+on a core of 5173 um2 (32.5% utilisation), and no detailed-route violation (29, 6 and 2 in the
+router's earlier iterations). Setup slack is 47.65 ns at the slow corner and 49.16 ns at the
+fast one, hold slack 0.316 and 0.162 ns, with a 5% derate. The flow's own worst over both
+corners (6_report.json) is within 4 ps of these. The run took 2 min 43 s of wall time and
+220 s of CPU. On commit bf0d0c8, after the reset recovery was added to the sequencer, the same
+bench gives 47.71 and 49.16 ns of setup slack and 0.614 and 0.209 ns of hold slack, with no
+violation.
+
+Model against the transistors
+-----------------------------
+
+The real-number model with its defaults (schematic figures at tt, no fit), ``tclsh
+model/run.tcl harvest_tb``, commit 75ff119: 176.92 nJ VM-SECE and 54.36 nJ VM-only a cycle,
+against 176.75 and 54.31 nJ from ``signoff sim harvest --corner tt --schematic``. Against the
+range sweep above at tt (extracted NVC and diode) it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Model
+     - Transistors
+     - Difference
+   * - 17 nF, 160 Hz, count 38
+     - 100.84 nJ
+     - 99.99 nJ
+     - +0.85%
+   * - 17 nF, 90 Hz, count 38
+     - 101.04 nJ
+     - 99.90 nJ
+     - +1.14%
+   * - 49 nF, 160 Hz, count 65
+     - 285.10 nJ
+     - 286.67 nJ
+     - -0.55%
+   * - 49 nF, 90 Hz, count 65
+     - 285.65 nJ
+     - 286.84 nJ
+     - -0.41%
+   * - 17 nF, 160 Hz, V_STORE 0.8 V
+     - 73.98 nJ
+     - 73.83 nJ
+     - +0.20%
+   * - 49 nF, 90 Hz, V_STORE 0.8 V
+     - 212.25 nJ
+     - 213.25 nJ
+     - -0.47%
+   * - 17 nF, 160 Hz, V_STORE 1.5 V
+     - 116.69 nJ
+     - 114.73 nJ
+     - +1.70%
+   * - 49 nF, 90 Hz, V_STORE 1.5 V
+     - 327.45 nJ
+     - 327.29 nJ
+     - +0.05%
+
+The model's step does not move its figures: the harvest cycle gives 176.918 nJ at 10 ns and
+1 us steps and 176.908 nJ at 5 ns and 0.5 us, and the burst 0.6353 and 0.6350 uJ.
+
+CPU time of the model, user time of single runs: one cycle 0.56 s, the harvest windows
+(2.5 periods) 1.1 s against 301 s for the transistor harvest bench on the schematic, the burst
+(two 300 ms channels side by side) 22 s, and a 2 s record of 120 Hz beam with a 68 kohm load
+(240 cycles, ``record_tb``) 127 s. In that record V_STORE settles at 1.192 V, the last cycle
+gives 173.77 nJ and the mean power is 20.87 uW. The sequencer bench and the reset test
+(``signoff sim logic``) take 3.6 s.
+
+Datasheet curves
+----------------
+
+``make datasheet``: ``signoff sim harvest --corner tt`` with ``--at vstore0=0.8,1.0,1.2,1.5`` and
+``--at vpoc=1.4,1.6,2.0,2.4``, and the deck bench/wave.spice, extracted NVC and diode, commit
+bf0d0c8. V_STORE at the start of every window was within 0.008 mV of its value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - VM-SECE
+     - VM-only
+     - Gain
+   * - V_STORE 0.8 V
+     - 130.65 nJ
+     - 75.96 nJ
+     - 1.72
+   * - V_STORE 1.0 V
+     - 155.25 nJ
+     - 69.80 nJ
+     - 2.22
+   * - V_STORE 1.2 V
+     - 176.66 nJ
+     - 54.25 nJ
+     - 3.26
+   * - V_STORE 1.5 V
+     - 202.51 nJ
+     - 13.46 nJ
+     - 15.05
+   * - Vp,oc 1.4 V
+     - 147.68 nJ
+     - 25.55 nJ
+     - 5.78
+   * - Vp,oc 2.0 V
+     - 234.89 nJ
+     - 112.38 nJ
+     - 2.09
+   * - Vp,oc 2.4 V
+     - 293.26 nJ
+     - 171.36 nJ
+     - 1.71
+
+The rows of the harvest bench miss at the points away from V_STORE 1.2 V and Vp,oc 1.6 V, as
+they must, because their limits hold at that point only. In the extraction of bench wave the
+ring lasts 12.75 us and the transfer to the park 12.75 us.
+
 CPU time of CI
 --------------
 
