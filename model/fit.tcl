@@ -117,7 +117,7 @@ proc fit::combine {expression args} {
     return $result
 }
 
-proc fit::last_maximum {times values} {
+proc fit::peak_time {times values} {
     set best [lindex $values 0]
     set at [lindex $times 0]
     foreach t $times v $values {
@@ -199,7 +199,7 @@ proc fit::p1 {wave vdd vdig t_low t_high} {
 
 proc fit::peak {wave vdig} {
     set time [column $wave time]
-    set top [last_maximum $time [column $wave v(vrec)]]
+    set top [peak_time $time [column $wave v(vrec)]]
     set trig [crossing $time [column $wave v(trig)] [expr {$vdig / 2.0}] rise]
     return [dict create t_trig_peak [expr {$trig - $top}]]
 }
@@ -316,4 +316,27 @@ proc fit::run {stimulus} {
         cd $old
     }
     return $fit
+}
+
+# MODEL
+# The testbench is compiled with the model, its board and the sequencer RTL, and run with the
+# stimulus and the fit as plusargs.
+proc fit::model {testbench dir settings} {
+    variable root
+    set name [file rootname [file tail $testbench]]
+    set sources [list rtl/hadsece_seq.sv model/hadsece_model.sv model/hadsece_board.sv $testbench]
+    set image [file join $dir $name.vvp]
+    file delete $image
+    if {[catch {exec -ignorestderr iverilog -g2012 -o $image {*}[lmap source $sources {file join $root $source}] 2>@1} output]} {
+        error "iverilog failed on $name: $output"
+    }
+    set plusargs [lmap {key value} $settings {format +%s=%s $key $value}]
+    set status [catch {exec -ignorestderr vvp -n $image {*}$plusargs 2>@1} output]
+    set channel [open [file join $dir $name.log] w]
+    puts $channel $output
+    close $channel
+    if {$status != 0} {
+        error "vvp failed on $name, see $name.log"
+    }
+    return $output
 }

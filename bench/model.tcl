@@ -1,0 +1,70 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] .. model fit.tcl]
+
+proc fail {message} {
+    puts stderr "model.tcl: $message"
+    exit 1
+}
+
+# Conditions of the harvest bench
+set stimulus {freq 120 cp 30e-9 vpoc 1.6 vstore0 1.2 count 51 cstore 10e-6 l_ext 2.2e-3 r_ext 13.8}
+set parameters {r_nvc t_nvc v_p1 r_p1 t_p1_off t_trig_zero t_trig_peak r_ring r_transfer t_p2_off i_q}
+
+# The channel deck is the harvest deck up to its control section, which stops after the
+# VM-SECE window here, so that only its two extractions are simulated.
+proc channel_deck {dir} {
+    set channel [open [file join $fit::root bench harvest.spice]]
+    set text [read $channel]
+    close $channel
+    set start [string first "\n.control" $text]
+    if {$start < 0} {
+        error "no control section in bench/harvest.spice"
+    }
+    set channel [open [file join $fit::root bench fit channel.ngs]]
+    set control [read $channel]
+    close $channel
+    set path [file join $dir channel.spice]
+    set channel [open $path w]
+    puts $channel "[string range $text 0 $start]$control\n.end"
+    close $channel
+    return $path
+}
+
+if {[catch {
+    set dir $env(SIGNOFF_DIR)
+
+    # FIT
+    set fit [fit::run $stimulus]
+
+    # MODEL
+    set settings [dict merge $stimulus {sece_en 1}]
+    foreach name $parameters {
+        dict set settings $name [dict get $fit $name]
+    }
+    set output [fit::model model/harvest_tb.sv $dir $settings]
+    set e_model [fit::figure $output e_sece_nj]
+    set e_model_vm [fit::figure $output e_vm_nj]
+
+    # TRANSISTORS
+    set output [fit::simulate [channel_deck $dir] $dir $stimulus]
+    set store_error [fit::figure $output vstore_error_mv]
+    if {$store_error > 10} {
+        error "V_STORE is $store_error mV off at the start of the window, so the .ic was lost"
+    }
+    set e_transistor [fit::figure $output e_sece_nj]
+    if {$e_transistor <= 0} {
+        error "transistor energy $e_transistor nJ"
+    }
+} message]} {
+    fail $message
+}
+
+puts [format "error_pct = %.4f" [expr {abs($e_model - $e_transistor) / $e_transistor * 100}]]
+puts [format "e_model_nj = %.4f" $e_model]
+puts [format "e_transistor_nj = %.4f" $e_transistor]
+puts [format "e_model_vm_nj = %.4f" $e_model_vm]
+foreach name $parameters {
+    puts [format "%s = %.6g" $name [dict get $fit $name]]
+}
+puts [format "ring_residual_mv = %.4f" [expr {[dict get $fit residual] * 1e3}]]
