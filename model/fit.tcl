@@ -244,14 +244,27 @@ proc fit::sece {wave vdd} {
 }
 
 # RUNS
-# Each block deck gets the corner's header and netlist in front, $ROOT, and the stimulus in
-# place of its own .param lines of the same name.
-proc fit::prepare {deck dir stimulus} {
+# Each block deck gets the corner's header and netlist in front, and the stimulus in place of
+# its own .param lines of the same name. Files it includes from the project are inlined, because
+# the channel netlist names the sequencer image by $ROOT, which ngspice does not expand.
+proc fit::expand {path} {
     variable root
-    set channel [open $deck]
-    set body [string map [list {$ROOT} $root] [read $channel]]
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
     close $channel
-    set lines [split $body "\n"]
+    set text {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> name]} {
+            lappend text {*}[expand [file join $root $name]]
+        } else {
+            lappend text [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return $text
+}
+
+proc fit::prepare {deck dir stimulus} {
+    set lines [expand $deck]
     set text [list [lindex $lines 0] ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $stimulus $name]} {
@@ -270,14 +283,17 @@ proc fit::simulate {deck dir stimulus} {
     set name [file rootname [file tail $deck]]
     file delete [file join $dir $name.txt]
     set path [prepare $deck $dir $stimulus]
+    set old [pwd]
+    cd $dir
     set status [catch {exec -ignorestderr ngspice -b $path 2>@1} output]
+    cd $old
     set channel [open [file join $dir $name.log] w]
     puts $channel $output
     close $channel
     if {$status != 0} {
         error "ngspice failed on $name, see $name.log"
     }
-    if {[regexp -nocase -line {^(\s*error.*|.*aborted.*|.*timestep too small.*)$} $output found]} {
+    if {[regexp -nocase -line {^(\s*error.*|.*aborted.*|.*timestep too small.*|.*mismatched xspice.*|.*unable to open.*)$} $output found]} {
         error "ngspice on $name: $found"
     }
     return $output
@@ -295,26 +311,21 @@ proc fit::run {stimulus} {
     set vdd $::env(SIGNOFF_VDD)
     set vdig $::env(SIGNOFF_VDIG)
     set decks [file join $root bench fit]
-    set old [pwd]
-    cd $dir
-    try {
-        simulate $decks/nvc.spice $dir $stimulus
-        set fit [nvc [read_waveform nvc.txt] $vdd 440e-6 590e-6]
 
-        simulate $decks/p1.spice $dir $stimulus
-        set fit [dict merge $fit [p1 [read_waveform p1.txt] $vdd $vdig 690e-6 990e-6]]
+    simulate $decks/nvc.spice $dir $stimulus
+    set fit [nvc [read_waveform [file join $dir nvc.txt]] $vdd 440e-6 590e-6]
 
-        simulate $decks/peak.spice $dir $stimulus
-        set fit [dict merge $fit [peak [read_waveform peak.txt] $vdig]]
+    simulate $decks/p1.spice $dir $stimulus
+    set fit [dict merge $fit [p1 [read_waveform [file join $dir p1.txt]] $vdd $vdig 690e-6 990e-6]]
 
-        simulate $decks/sece.spice $dir $stimulus
-        set fit [dict merge $fit [sece [read_waveform sece.txt] $vdd]]
+    simulate $decks/peak.spice $dir $stimulus
+    set fit [dict merge $fit [peak [read_waveform [file join $dir peak.txt]] $vdig]]
 
-        set log [simulate $decks/quiescent.spice $dir $stimulus]
-        dict set fit i_q [figure $log i_q]
-    } finally {
-        cd $old
-    }
+    simulate $decks/sece.spice $dir $stimulus
+    set fit [dict merge $fit [sece [read_waveform [file join $dir sece.txt]] $vdd]]
+
+    set log [simulate $decks/quiescent.spice $dir $stimulus]
+    dict set fit i_q [figure $log i_q]
     return $fit
 }
 

@@ -10,7 +10,7 @@ hadsece fit p1: active diode and detector at two steady beam currents into C_STO
 .param i_low={ipeak/4}
 .param ramp={ipeak*6.283185*freq}
 .param t_zero={1000u+ipeak/ramp}
-.param t_stop={t_zero+600u}
+.param t_stop={t_zero+1.5m}
 .csparam t_stop={t_stop}
 
 * ACTIVE DIODE, DETECTOR AND BIAS
