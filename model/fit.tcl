@@ -28,7 +28,7 @@ proc fit::read_waveform {path} {
             error "$path line $number: [llength $values] values for [llength $names] names"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "$path line $number: $value is not a number"
             }
             dict lappend columns $name $value
@@ -38,6 +38,14 @@ proc fit::read_waveform {path} {
         error "$path: fewer than two time points"
     }
     return $columns
+}
+
+# ngspice prints nan or inf for a measure that failed, which is no value.
+proc fit::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        return 0
+    }
+    return 1
 }
 
 proc fit::column {wave name} {
@@ -134,7 +142,7 @@ proc fit::figure {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
         error "no figure $name"
     }
-    if {![string is double -strict $value]} {
+    if {![finite $value]} {
         error "figure $name is $value"
     }
     return $value
@@ -293,7 +301,7 @@ proc fit::simulate {deck dir stimulus} {
     if {$status != 0} {
         error "ngspice failed on $name, see $name.log"
     }
-    if {[regexp -nocase -line {^(\s*error.*|.*aborted.*|.*timestep too small.*|.*mismatched xspice.*|.*unable to open.*)$} $output found]} {
+    if {[regexp -nocase -line {^(\s*error.*|.*aborted.*|.*timestep too small.*|.*mismatched xspice.*|.*unable to open.*|.*not a valid.*)$} $output found]} {
         error "ngspice on $name: $found"
     }
     return $output

@@ -119,6 +119,25 @@ test sece-no-zero {a transfer current that never reaches zero fails} {
     catch {fit::sece [wave sece_nozero] 3.3}
 } 1
 
+# DECKS
+# The decks run with an empty header and netlist in a folder of their own.
+set decks [file join $root build tests fit]
+file delete -force $decks
+file mkdir $decks
+close [open $decks/empty.spice w]
+set env(SIGNOFF_HEADER) $decks/empty.spice
+set env(SIGNOFF_NETLIST) $decks/empty.spice
+
+test deck-known {a deck runs and prints its figure} {
+    near [fit::figure [fit::simulate tests/cases/fit_deck_known.spice $decks {}] current] 1e-3 1e-9
+} 1
+test deck-stimulus {the stimulus replaces a .param of the same name} {
+    near [fit::figure [fit::simulate tests/cases/fit_deck_known.spice $decks {level 2}] current] 2e-3 1e-9
+} 1
+test deck-broken {a deck that ngspice refuses fails} {
+    catch {fit::simulate tests/cases/fit_deck_broken.spice $decks {}}
+} 1
+
 # LOGS
 test log-known {a figure among other lines} {
     fit::figure [text log_known.log] i_q
@@ -129,8 +148,12 @@ test log-garbled {a garbled figure fails} {
 test log-missing {a missing figure fails} {
     catch {fit::figure [text log_missing.log] i_q}
 } 1
+test log-nan {a figure of nan fails} {
+    catch {fit::figure [text log_nan.log] i_q}
+} 1
 test model-output {the model's energy from its testbench output} {
     fit::figure [text model_harvest.log] e_sece_nj
 } 178.8640
 
+file delete -force $decks
 cleanupTests

@@ -1,0 +1,12 @@
+fit deck: a resistor with no value
+
+vsource a 0 1
+rload a 0
+
+.control
+op
+let current=-vsource#branch
+echo "current = $&current"
+.endc
+
+.end
