@@ -248,7 +248,7 @@ proc fit::sece {wave vdd} {
     set p2_off [crossing $time [column $wave v(xsece.p2_g)] $half fall $open]
     set residual [value_at $time [combine {$a - $b} a $pa b $pb] [expr {$open + 1e-6}]]
     return [dict create r_ring $r_ring r_transfer $r_transfer t_p2_off [expr {$p2_off - $zero}] \
-        residual $residual i_open [value_at $time $current $open]]
+        residual $residual]
 }
 
 # RUNS
