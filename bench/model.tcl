@@ -31,6 +31,10 @@ proc channel_deck {dir} {
     return $path
 }
 
+# With the argument "alone" the bench stops after the model, for the rows on the model's own
+# figures, which then cost no transistor run of the channel.
+set alone [expr {[lindex $argv 0] eq "alone"}]
+
 if {[catch {
     set dir $env(SIGNOFF_DIR)
 
@@ -47,6 +51,14 @@ if {[catch {
     set e_model_vm [fit::figure $output e_vm_nj]
 
     # TRANSISTORS
+    if {$alone} {
+        puts [format "e_model_nj = %.4f" $e_model]
+        puts [format "e_model_vm_nj = %.4f" $e_model_vm]
+        foreach name $parameters {
+            puts [format "%s = %.6g" $name [dict get $fit $name]]
+        }
+        exit 0
+    }
     set output [fit::simulate [channel_deck $dir] $dir $stimulus]
     set store_error [fit::figure $output vstore_error_mv]
     if {$store_error > 10} {
