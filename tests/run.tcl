@@ -45,13 +45,13 @@ foreach config [lsort [glob -directory signoff *.toml]] {
 
 # OPEN ITEMS
 puts "\nOpen items (signoff/pending):"
+set open ""
 if {[file exists signoff/pending]} {
     set channel [open signoff/pending]
-    puts [string trimright [read $channel]]
+    set open [string trimright [read $channel]]
     close $channel
-} else {
-    puts "(none)"
 }
+puts [expr {$open eq "" ? "(none)" : $open}]
 
 puts "\n$passed passed, $failed failed"
 exit [expr {$failed > 0}]

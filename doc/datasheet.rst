@@ -1,0 +1,486 @@
+hadsece
+=======
+
+Piezoelectric harvesting channel with active rectification and synchronous charge extraction,
+SKY130
+---------------------------------------------------------------------------------------------
+
+hadsece takes the charge of one thin-film PZT beam into a storage capacitor for the power manager
+of a wrist-worn monitor. An active negative-voltage converter (NVC) and an active diode rectify
+the beam with a few millivolts of loss (voltage mode, VM). With SECE enabled, the channel also
+extracts the charge left on the beam capacitance Cp at each current zero, or at the peak of the
+rectified voltage where V_STORE is never reached, by ringing Cp through an off-chip 2.2 mH
+inductor and passing the inductor's energy into C_STORE. Each half cycle then starts from zero
+instead of from minus V_STORE, and the channel harvests about 3.1 times the energy of an ideal
+full-wave rectifier at 1.2 V. The scheme is the reconfigurable VM/SECE channel of "Multi-Beam
+Shared-Inductor Reconfigurable Voltage/SECE-Mode Piezoelectric Energy Harvesting of Multi-Axial
+Human Motion" (ISSCC, paper 27.4), for one beam.
+
+Features
+--------
+
+- VM-SECE energy of 175 nJ or more a cycle from a 30 nF, 1.6 V, 120 Hz beam at
+  V_STORE 1.2 V over the corners, 3.24 times the VM-only energy
+- Active NVC that tracks the beam within 9.0 mV, untrimmed, and a regulated active diode
+  with one turn-on a half cycle
+- SECE switches with a transfer efficiency of 0.85 or more, and an LX2 clamp for every
+  fault of the controls
+- Quiescent current of 0.66 uA from V_CHIP at typical
+- A synthesised sequencer that asks for its 4 MHz clock only around an extraction
+- A real-number SystemVerilog model with the sequencer's RTL inside, fitted from block runs
+
+Block diagram
+-------------
+
+::
+
+               VCHIP 3.0-3.6 V                                   VDIG 1.8 V
+                    |                                                |
+    PA ---+---------+-----------+   VREC                             |
+          | hadsece_nvc         |----+--------------+                |
+    PB ---+ 4 NMOS, comparator  |    |              |                |
+                                | hadsece_diode     |                |
+    hadsece_bias --IB, PG_H-->  | P1, regulated  ---+--- VSTORE --- C_STORE 10 uF
+    (50 nA, start-up)           |    |              |
+                                |    +--VM_H--> hadsece_pkd --TRIG, VM--> hadsece_seq (RTL)
+                                |                                        CLK, CLK_REQ, RST_N,
+                                |                                        SECE_EN, COUNT[6:0]
+                     HOLD_H <---+--- hadsece_sece <--- TG1_ON, N1_ON, N2_ON, HOLD
+                     (NVC, P1)       TG1, N1, N2, P2, shifters, LX2 clamp
+                                      |          |
+                                     LX1 -L_EXT- LX2
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - PA, PB
+     - analog
+     - -0.3 V to V_STORE + 0.3 V
+     - Beam terminals
+   * - VREC
+     - analog out
+     - 0 to V_STORE + 0.1 V
+     - Rectified beam voltage, for test
+   * - VSTORE
+     - analog
+     - 0.8 to 1.5 V
+     - Storage capacitor
+   * - LX1, LX2
+     - analog
+     - -0.7 V to V_STORE + 0.8 V
+     - External inductor
+   * - VCHIP
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply
+   * - VDIG
+     - supply
+     - 1.62 to 1.98 V
+     - Logic supply of the sequencer
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - CLK
+     - in, VDIG
+     - 4 MHz within 1%
+     - Sequencer clock
+   * - CLK_REQ
+     - out, VDIG
+     -
+     - Asks for CLK from TRIG to the end of the extraction, and after RST_N until TRIG is
+       sampled low
+   * - RST_N
+     - in, VDIG
+     -
+     - Asynchronous reset. TG1 and P2 open, N1 and N2 closed
+   * - SECE_EN
+     - in, VDIG
+     -
+     - 1 selects VM-SECE, 0 selects VM-only
+   * - COUNT[6:0]
+     - in, VDIG
+     - 1 to 127
+     - TG1/N1 on-time in clock cycles. 0 skips the extraction
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - V_CHIP
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDIG
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Beam capacitance Cp
+     - 17
+     - 30
+     - 49
+     - nF
+   * - Beam frequency
+     - 90
+     - 120
+     - 160
+     - Hz
+   * - V_STORE
+     - 0.8
+     - 1.2
+     - 1.5
+     - V
+   * - L_EXT (Q of 20 at 20 kHz)
+     -
+     - 2.2
+     -
+     - mH
+   * - C_STORE
+     -
+     - 10
+     -
+     - uF
+   * - CLK
+     - 3.96
+     - 4.0
+     - 4.04
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the three corners (tt at 3.3 V and 27 C, ss_cold at 3.0 V and 0 C, ff_hot at
+3.6 V and 70 C) and over the mismatch samples where the conditions name them, and typ is tt with
+nominal devices. Every figure is from ``signoff run signoff/hadsece.toml`` on commit 1de9cc1. The
+last column says what made it: E is the channel or block with the NVC and the active diode
+extracted from their layouts (capacitance only) and the other blocks on their schematics, S is a
+block bench on schematics alone, M is the real-number model, and R is the sequencer's routed
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - From
+   * - VM-only energy per cycle
+     - 120 Hz, Cp 30 nF, Vp,oc 1.6 V, V_STORE 1.2 V
+     - 53.91
+     - 54.25
+     -
+     - nJ
+     - E
+   * - VM-SECE energy per cycle
+     - as above, COUNT 51 (3 mismatch samples at ss_cold: 175.5 to 176.0)
+     - 175.4
+     - 176.8
+     -
+     - nJ
+     - E
+   * - VM-SECE over VM-only
+     - as above
+     - 3.243
+     - 3.259
+     -
+     -
+     - E
+   * - VM-SECE energy over the ideal
+     - 17 nF at 160 Hz, 49 nF at 90 Hz, COUNT 38 and 65
+     - 0.932
+     - 0.943, 0.938
+     -
+     -
+     - E
+   * - Tracking error, abs(V_REC - abs(V_PA - V_PB))
+     - 100 mV peak at 120 Hz through 1 kohm, 17 nF, 100 kohm load, 30 mismatch samples a corner
+     -
+     - 4.1 to 7.4
+     - 9.0
+     - mV
+     - E
+   * - Tracking error at 50 mV peak
+     - as above, nominal devices
+     -
+     - 3.7
+     - 4.5
+     - mV
+     - E
+   * - P1 drop, V_REC - V_STORE
+     - V_STORE 1.5 V, 49 nF, 160 Hz, 79 uA
+     -
+     - 25.4
+     - 27.2
+     - mV
+     - E
+   * - P1 turn-ons a conducting half cycle
+     - 90, 120 and 160 Hz, 10 mismatch samples a corner
+     - 1
+     - 1
+     - 1
+     -
+     - E
+   * - Phase margin of P1's loop
+     - Cp 17 and 49 nF, 2 and 45 uA
+     - 53.2
+     - 57.4
+     -
+     - deg
+     - E
+   * - Charge returned from C_STORE after the current zero
+     - 26 us HOLD_H, 10 mismatch samples a corner
+     -
+     - 3.9 to 6.1
+     - 6.4
+     - pC
+     - E
+   * - V_REC 1 us after TG1 and N1 open
+     - COUNT 51, CLK 4.00 MHz
+     -
+     - 40.6
+     - 40.6
+     - mV
+     - E
+   * - The same with CLK 1% fast
+     - CLK 4.04 MHz
+     -
+     - 58.5
+     - 58.7
+     - mV
+     - E
+   * - Transfer efficiency of the SECE switches
+     - 5 mismatch samples a corner
+     - 0.853
+     - 0.883
+     -
+     -
+     - S
+   * - Highest LX2 with every control low in the ring
+     - 4.2 mA in L_EXT, 5 mismatch samples a corner
+     -
+     - 1.58
+     - 1.74
+     - V
+     - S
+   * - Lowest LX2 from the opening to the park
+     -
+     - -18
+     - -2
+     -
+     - mV
+     - E
+   * - Shifter on and off delay difference
+     -
+     -
+     - 0.40
+     - 0.63
+     - ns
+     - S
+   * - TRIG after the beam current zero
+     -
+     - 80.1
+     - 81.5
+     - 82.4
+     - us
+     - E
+   * - TRIG after a 1.0 V / 0.5 V peak
+     - V_STORE never reached
+     - 74.3 / 76.9
+     - 92.9 / 103.8
+     - 107.4 / 121.9
+     - us
+     - S
+   * - Highest switch gate above its source
+     - VDIG lost in the ring, or absent at power-up
+     -
+     - 0.063, 0.039
+     - 0.115
+     - V
+     - E
+   * - Quiescent current from V_CHIP
+     - beam idle, clock stopped, tt only
+     -
+     - 0.663
+     -
+     - uA
+     - E
+   * - Bias start from the zero-current state
+     - V_CHIP at its value
+     - 0.30
+     - 0.36
+     - 0.50
+     - us
+     - S
+   * - Bias settling after a 1 ms or 100 ms V_CHIP ramp
+     -
+     -
+     - 0
+     - 0
+     - ms
+     - S
+   * - Model against transistors
+     - VM-SECE energy per cycle, parameters fitted at the corner
+     -
+     - 1.23
+     - 1.94
+     - %
+     - M
+   * - VM-SECE over VM-only on a burst
+     - 1.6 V, 120 Hz, decaying with 50 ms
+     - 7.41
+     - 7.47
+     -
+     -
+     - M
+   * - Setup and hold slack of the sequencer
+     - routed, slow and fast corners, 5% derate, 4 MHz
+     - 47.7, 0.209
+     -
+     -
+     - ns
+     - R
+
+Curves
+------
+
+Each curve is drawn by ``make datasheet`` (doc/plot_datasheet.tcl) from transistor runs of the
+harvest bench at typical on the extracted NVC and active diode, commit bf0d0c8, recorded with their figures in the recorded runs (doc/runs.rst).
+
+.. image:: datasheet_energy.png
+
+Energy per cycle into C_STORE against V_STORE, with the ideal full-wave rectifier and the ideal
+VM-SECE channel (no drop, full extraction) for comparison.
+
+.. image:: datasheet_gain.png
+
+VM-SECE over VM-only energy against the beam's open-circuit amplitude, V_STORE 1.2 V.
+
+.. image:: datasheet_extraction.png
+
+One extraction at typical (bench wave): V_REC falls to about 40 mV while TG1 and N1 ring
+Cp with L_EXT for 51 clocks, then the inductor current passes through P2 into C_STORE while
+LX2 sits at V_STORE, and N1 parks LX2 once P2 has opened at zero current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hadsece_nvc
+     - hadsece_diode (P1)
+   * - .. image:: hadsece_nvc.png
+     - .. image:: hadsece_diode.png
+
+Choosing COUNT
+--------------
+
+TG1 and N1 must ring Cp with L_EXT for a quarter period, so COUNT is the quarter period in clock
+cycles, rounded: COUNT = pi/2 sqrt(L_EXT Cp) f_CLK. One clock more or less moves the residual on
+Cp by about 35 mV at 1.2 V. The transfer lasts COUNT clocks as well, which is always long enough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cp (nF)
+     - 17
+     - 20
+     - 25
+     - 30
+     - 35
+     - 40
+     - 45
+     - 49
+   * - COUNT at 2.2 mH, 4 MHz
+     - 38
+     - 42
+     - 47
+     - 51
+     - 55
+     - 59
+     - 63
+     - 65
+
+Clock, reset and power-up
+-------------------------
+
+- CLK must run within 50 us of the rise of CLK_REQ and stay within 1% of 4 MHz until CLK_REQ
+  falls. It may run freely as well. Between extractions no edge is needed.
+- Until the bias block's power-good rises, and whenever VDIG is absent, every switch driver holds
+  TG1, N1, N2 and P2 open and P1 off, and the body diodes rectify passively. Power-good rises
+  within 2 ms of the end of a 1 ms or a 100 ms V_CHIP ramp.
+- RST_N low opens TG1 and P2 and closes N1 and N2, so the inductor current always has a path.
+  After RST_N the sequencer asks for the clock until it has sampled TRIG low, and starts no
+  extraction before the next TRIG.
+
+Sequencer timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Event
+   * - TRIG rises
+     - CLK_REQ rises (SECE_EN high)
+   * - First clock with TRIG synchronised
+     - COUNT and SECE_EN are latched, N2 opens, HOLD rises (P1 off, NVC frozen)
+   * - Next clock
+     - TG1 closes with N1 closed, and Cp rings with L_EXT
+   * - COUNT clocks later
+     - TG1 and N1 open, N2 closes, and P2 passes the coil's current into C_STORE
+   * - COUNT clocks later
+     - N1 closes (it may close earlier, once P2 has opened), HOLD falls, CLK_REQ falls
+
+A change of COUNT or SECE_EN during an extraction takes effect at the next one. The sequencer
+meets 4 MHz with a 5% derate at the slow and fast standard-cell corners after place and route
+(47.7 ns of setup and 0.209 ns of hold slack, no route violation).
+
+Model
+-----
+
+model/hadsece_model.sv is a real-number model of the whole channel with the pins of hadsece
+(analog pins as real voltages, the beam as a real current input), built around the sequencer's
+own RTL. Its parameters are listed in one table at the top of the file, each settable by a
+plusarg of its own name, with defaults from the schematic at typical. The bench ``model`` fits
+them at a corner from short block runs and compares the model with a transistor run of the
+channel: it is within 1.23 to 1.94% of the transistors over the three corners, against the 10% of the row model_agreement. A harvest cycle costs about 1 s of CPU in the model against about
+5 minutes in the transistors, so the model carries long records and shock bursts
+(``tclsh model/run.tcl burst_tb``). On a 1.6 V, 120 Hz burst decaying with 50 ms, VM-SECE
+harvests 7.41 to 7.49 times the energy of VM-only.
+
+The model has no supply pins, no power-good or VDIG loss, no body-diode clamps, no LX2 clamp and
+no reverse current in P1, so it serves energy and sequencing, not faults.
+
+Not verified
+------------
+
+- The detector, the SECE switches and the bias are simulated on their schematics with estimated
+  wire loads. Only the NVC and the active diode are drawn and extracted, with capacitance only,
+  so the resistance of their wiring is estimated from the drawing and not simulated.
+- Noise: ngspice has no periodic noise analysis and its devices are silent in transient.
+- ESD, latch-up of the whole channel, packaging and ageing.
+- Mismatch is run with fixed seeds on the rows that name samples (30 tracking samples a corner,
+  10 for the detector and P1, 3 to 5 for the switches), and 300 tracking samples at typical on
+  the schematic.

@@ -30,40 +30,50 @@ Multi-Axial Human Motion" (ISSCC, paper 27.4), here for one beam.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/hadsece.toml` in a CI run of commit c6f5d30.
-The NVC and the active diode are simulated on their extracted layouts (Magic, capacitance only)
-in every row, and the detector, the SECE switches and the bias on their schematics with
-estimated wire loads. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 70 C).
-Ranges are over the mismatch samples of the row.
+Every figure below was made by `signoff run signoff/hadsece.toml` on commit 1de9cc1 (24 minutes on
+8 cores). The NVC and the active diode are simulated on their extracted layouts (Magic,
+capacitance only) in every row, and the detector, the SECE switches and the bias on their
+schematics with estimated wire loads. The model rows come from the real-number model, fitted at
+each corner from block runs of the same netlists, and the logic and flow rows from the
+sequencer's RTL and its routed netlist. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and
+ff_hot (3.6 V, 70 C). Ranges are over the mismatch samples of the row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VM-only energy per cycle (vm_energy) | 48.96 nJ min | 54.25 nJ | 54.25 nJ | 53.92 nJ |
-| VM-SECE energy per cycle (harvest_typical, harvest_every_corner) | 155.5 nJ at tt, 132.2 nJ | 176.7 nJ | 175.9 nJ | 175.3 nJ |
-| VM-SECE over VM-only (sece_gain) | 2.7 min | 3.257 | 3.243 | 3.252 |
-| V_REC 1 us after TG1 and N1 open, count 51 (extraction_residual) | 60 mV max | 40.5 mV | 41.3 mV | 40.4 mV |
-| The same with CLK 1% fast (extraction_residual_fast_clock) | 60 mV max | 58.3 mV | 58.8 mV | 58.0 mV |
-| Tracking, 30 mismatch samples (tracking) | 15 mV max | 4.3 to 116.9 mV, unmet (pending) | 4.6 to 8.9 mV | 3.5 to 10.2 mV |
-| Tracking at 50 mV peak (tracking_50mv, stretch) | 15 mV max | 3.7 mV | 4.5 mV | 3.6 mV |
+| VM-only energy per cycle (vm_energy) | 48.96 nJ min | 54.25 nJ | 54.25 nJ | 53.91 nJ |
+| VM-SECE energy per cycle (harvest_typical, harvest_every_corner) | 155.5 nJ at tt, 132.2 nJ | 176.8 nJ | 175.9 nJ | 175.4 nJ |
+| VM-SECE over VM-only (sece_gain) | 2.7 min | 3.259 | 3.243 | 3.254 |
+| V_REC 1 us after TG1 and N1 open, count 51 (extraction_residual) | 60 mV max | 40.6 mV | 40.5 mV | 40.5 mV |
+| The same with CLK 1% fast (extraction_residual_fast_clock) | 60 mV max | 58.5 mV | 58.7 mV | 58.3 mV |
+| Tracking, 30 mismatch samples (tracking) | 15 mV max | 4.1 to 7.4 mV | 4.7 to 9.0 mV | 3.6 to 6.1 mV |
+| Tracking at 50 mV peak (tracking_50mv, stretch) | 15 mV max | 3.7 mV | 4.5 mV | 2.9 mV |
 | Quiescent current from V_CHIP (quiescent) | 1.5 uA max | 0.663 uA | | |
 | Bias settling after a 1 ms and a 100 ms ramp (bias_startup, bias_start_slow_ramp) | 2 ms max | 0 | 0 | 0 |
 | Bias start from the zero-current state (bias_start_from_zero) | 2 ms max | 0.36 us | 0.50 us | 0.30 us |
-| Phase margin of P1's loop, Cp 17 and 49 nF, 2 and 45 uA (p1_loop_phase_margin) | 45 deg min | 57.4 deg | 59.1 deg | 53.2 deg |
+| Phase margin of P1's loop, Cp 17 and 49 nF, 2 and 45 uA (p1_loop_phase_margin) | 45 deg min | 57.4 deg | 59.0 deg | 53.2 deg |
 | P1 turn-ons per conducting half cycle (p1_single_turn_on) | exactly 1 | 1 | 1 | 1 |
 | P1 drop at V_STORE 1.5 V, 49 nF, 160 Hz (p1_drop_at_top_of_range) | 100 mV max | 25.4 mV | 27.2 mV | 17.7 mV |
-| VM-SECE energy over the ideal at 17 nF, 160 Hz / 49 nF, 90 Hz (range rows) | 0.7 min | 0.943 / 0.938 | 0.932 / 0.933 | 0.933 / 0.933 |
-| TRIG after a 1.0 V / 0.5 V peak | 150 us max | 92.9 / 103.8 us | 106.4 / 121.9 us | 74.3 / 75.8 us |
-| TRIG after the current zero (p1_trigger_after_zero) | 150 us max | 81.0 us | 80.1 us | 81.6 us |
+| VM-SECE energy over the ideal at 17 nF, 160 Hz / 49 nF, 90 Hz (range rows) | 0.7 min | 0.943 / 0.938 | 0.938 / 0.933 | 0.933 / 0.932 |
+| TRIG after a 1.0 V / 0.5 V peak | 150 us max | 92.9 / 103.8 us | 107.4 / 121.9 us | 74.3 / 76.9 us |
+| TRIG after the current zero (p1_trigger_after_zero) | 150 us max | 81.5 us | 80.1 us | 82.4 us |
 | Transfer efficiency of the SECE switches (sece_transfer_efficiency) | 0.6 min | 0.883 | 0.863 | 0.880 |
-| Lowest LX2 from the opening to the park (lx2_parked_after_transfer) | -0.1 V min | -2 mV | -2 mV | -21 mV |
-| Highest switch gate with VDIG lost in the ring (vdig_loss_gates_off) | 0.3 V max | 0.091 V | 0.118 V | 0.054 V |
-| Highest switch gate during power-up with VDIG absent (powerup_gates_off) | 0.3 V max | 0.039 V | 0.056 V | 0.042 V |
-| V_STORE at the start of each measured window (rows ending in _store_start) | 10 mV max | 0.006 mV | 0.004 mV | 0.015 mV |
+| Lowest LX2 from the opening to the park (lx2_parked_after_transfer) | -0.1 V min | -2 mV | -2 mV | -18 mV |
+| Highest switch gate with VDIG lost in the ring (vdig_loss_gates_off) | 0.3 V max | 0.063 V | 0.115 V | 0.038 V |
+| Highest switch gate during power-up with VDIG absent (powerup_gates_off) | 0.3 V max | 0.039 V | 0.055 V | 0.042 V |
+| V_STORE at the start of each measured window (rows ending in _store_start) | 10 mV max | 0.007 mV | 0.004 mV | 0.015 mV |
+| Model against transistors, VM-SECE energy per cycle (model_agreement, model) | 10% max | 1.23% | 1.58% | 1.94% |
+| Model's VM-SECE energy per cycle (model_harvest_typical, model) | 155.5 nJ min | 178.9 nJ | | |
+| VM-SECE over VM-only on a 1.6 V burst decaying with 50 ms (burst_gain, model, stretch) | 2.5 min | 7.47 | 7.41 | 7.49 |
+| Failed checks of the sequencer bench, unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | |
+| Setup and hold slack of the routed sequencer, worst of slow and fast (flow rows) | 0 ns min | 47.7 ns, 0.209 ns | | |
+| Detailed-route violations (flow_route_violations) | 0 | 0 | | |
 
-The model, burst, logic and flow rows, the model's planted fault and the sequencer's are not built
-yet. They stand in `signoff/pending` with every unmet row, which CI prints. Runs that CI does not
-repeat (harvest under mismatch, the range sweep, the crossings and 300 tracking samples) are in
-`doc/runs.rst`.
+The planted faults are caught: two in circuits (the bias start-up injector, and a bias mirror of
+the diode that the fitted model carries), two in the layouts (a gate bar of the drawn NVC, the
+replica gate of the drawn diode) and one in the sequencer (its ring one clock short). `signoff/pending` lists what is still open, and CI
+prints it. Runs that CI does not repeat (harvest under mismatch, the range sweep, the crossings,
+300 tracking samples, the datasheet's curves) are in `doc/runs.rst`, and the datasheet is
+`doc/datasheet.rst`.
 
 ## Layout
 
@@ -95,9 +105,10 @@ device generators (`make layout`) and pass DRC and LVS in their own configuratio
 ## Use
 
 The channel needs a Linux machine with ngspice 45 (with XSPICE d_cosim and its Icarus Verilog
-library ivlng), Icarus Verilog, Magic, Netgen, KLayout, Tcl, make, ImageMagick for the layout
-pictures, the SKY130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every
-figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+library ivlng), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts under
+`FLOW_HOME`, Yosys and OpenSTA, Tcl, make, ImageMagick for the layout pictures, the SKY130A PDK
+under `PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which
 also lists every part of the specification not built yet.
 
@@ -110,9 +121,20 @@ The tests (the measurement and netlist scripts, then `signoff run` on every conf
 
     make test
 
-`.ci/run` installs make and Tcl where they are missing and runs `make test`. Runs that CI does not
-repeat are make targets, recorded in `doc/runs.rst`: `make harvest-mismatch`, `make crossings`,
-`make range-sweep` and `make track-mismatch`.
+`.ci/run` installs make and Tcl where they are missing, checks for the machine's tools and runs
+`make test`. Runs that CI does not repeat are make targets, recorded in `doc/runs.rst`:
+`make harvest-mismatch`, `make crossings`, `make range-sweep`, `make track-mismatch` and
+`make datasheet` (the datasheet's curves, which also need gnuplot). `make flow` takes the
+sequencer through the stock OpenROAD flow alone.
+
+## Model
+
+`model/hadsece_model.sv` is a real-number SystemVerilog model of the channel around the
+sequencer's RTL, for the SoC's simulations and for records too long for the transistors (shock
+bursts, seconds of beam). `tclsh model/run.tcl harvest_tb` runs one harvest cycle in Icarus
+(`burst_tb` the 50 ms burst, `record_tb` a long record), and any parameter can be set as a
+plusarg (`+r_ring=6`). The bench `model` fits the parameters at a corner from short block runs
+and compares the model with the transistors. The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the project
 
@@ -120,9 +142,11 @@ repeat are make targets, recorded in `doc/runs.rst`: `make harvest-mismatch`, `m
 |---|---|
 | spice/ | One subcircuit a block, and the channel `hadsece.spice` |
 | rtl/ | The sequencer and its ngspice view |
+| model/ | The real-number model, its fit and its testbenches |
+| flow/ | The sequencer's OpenROAD flow script and constraints |
 | layout/ | The Magic scripts that draw the NVC and the active diode |
-| scripts/ | The merge of parallel fingers in the extracted netlists |
+| scripts/ | The merge of parallel fingers in the extracted netlists, and the log keeper of recorded runs |
 | bench/ | ngspice testbenches, the board models they share, measurement scripts and the configurations of the recorded runs |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the measurement and netlist scripts, their input decks and the planted faults |
-| doc/ | Design review, design notes, recorded runs and the layout pictures |
+| doc/ | Datasheet, design review, design notes, recorded runs, and the pictures with their scripts |
