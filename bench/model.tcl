@@ -2,14 +2,8 @@
 
 source [file join [file dirname [info script]] .. model fit.tcl]
 
-proc fail {message} {
-    puts stderr "model.tcl: $message"
-    exit 1
-}
-
-# Conditions of the harvest bench
-set stimulus {freq 120 cp 30e-9 vpoc 1.6 vstore0 1.2 count 51 cstore 10e-6 l_ext 2.2e-3 r_ext 13.8}
-set parameters {r_nvc t_nvc v_p1 r_p1 t_p1_off t_trig_zero t_trig_peak r_ring r_transfer t_p2_off i_q}
+set stimulus $fit::harvest
+set parameters $fit::parameters
 
 # The channel deck is the harvest deck up to its control section, which stops after the
 # VM-SECE window here, so that only its two extractions are simulated.
@@ -69,7 +63,7 @@ if {[catch {
         error "transistor energy $e_transistor nJ"
     }
 } message]} {
-    fail $message
+    fit::fail $message
 }
 
 puts [format "error_pct = %.4f" [expr {abs($e_model - $e_transistor) / $e_transistor * 100}]]

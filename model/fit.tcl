@@ -1,5 +1,14 @@
 namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Conditions of the harvest bench, where the benches fit the model, and what they fit
+    variable harvest {freq 120 cp 30e-9 vpoc 1.6 vstore0 1.2 count 51 cstore 10e-6 l_ext 2.2e-3 r_ext 13.8}
+    variable parameters {r_nvc t_nvc v_p1 r_p1 t_p1_off t_trig_zero t_trig_peak r_ring r_transfer t_p2_off i_q}
+}
+
+proc fit::fail {message} {
+    puts stderr "[file tail $::argv0]: $message"
+    exit 1
 }
 
 # WAVEFORMS
@@ -148,6 +157,19 @@ proc fit::figure {text name} {
     return $value
 }
 
+# Slope and intercept of the drop against the current through the points at two times.
+proc fit::line {time drop current t_low t_high least what} {
+    set d_low [value_at $time $drop $t_low]
+    set d_high [value_at $time $drop $t_high]
+    set i_low [value_at $time $current $t_low]
+    set i_high [value_at $time $current $t_high]
+    if {abs($i_high - $i_low) < $least} {
+        error "$what $i_low and $i_high are too close for a slope"
+    }
+    set slope [expr {($d_high - $d_low) / ($i_high - $i_low)}]
+    return [list $slope [expr {$d_low - $slope * $i_low}]]
+}
+
 # BLOCK FITS
 # NVC: the swap delay is the mean of the rising swap (g1) and the falling one (g2); the path
 # resistance is the slope of the drop between two load currents, so the input offset drops out.
@@ -168,14 +190,7 @@ proc fit::nvc {wave vdd t_low t_high} {
 
     set drop [combine {$a - $b - $c} a $pa b $pb c $vrec]
     set current [combine {$i + $v / 100e3} i $load v $vrec]
-    set d_low [value_at $time $drop $t_low]
-    set d_high [value_at $time $drop $t_high]
-    set i_low [value_at $time $current $t_low]
-    set i_high [value_at $time $current $t_high]
-    if {abs($i_high - $i_low) < 1e-6} {
-        error "load currents $i_low and $i_high are too close for a slope"
-    }
-    set r_nvc [expr {($d_high - $d_low) / ($i_high - $i_low)}]
+    lassign [line $time $drop $current $t_low $t_high 1e-6 "load currents"] r_nvc
     return [dict create r_nvc $r_nvc t_nvc $t_nvc]
 }
 
@@ -187,15 +202,7 @@ proc fit::p1 {wave vdd vdig t_low t_high} {
     set vm_h [column $wave v(vm_h)]
     set drop [combine {$a - $b} a [column $wave v(vrec)] b [column $wave v(vstore)]]
 
-    set d_low [value_at $time $drop $t_low]
-    set d_high [value_at $time $drop $t_high]
-    set i_low [value_at $time $beam $t_low]
-    set i_high [value_at $time $beam $t_high]
-    if {abs($i_high - $i_low) < 1e-9} {
-        error "beam currents $i_low and $i_high are too close for a slope"
-    }
-    set r_p1 [expr {($d_high - $d_low) / ($i_high - $i_low)}]
-    set v_p1 [expr {$d_low - $r_p1 * $i_low}]
+    lassign [line $time $drop $beam $t_low $t_high 1e-9 "beam currents"] r_p1 v_p1
 
     set zero [crossing $time $beam 0 fall]
     set on [crossing $time $vm_h [expr {$vdd / 2.0}] rise]
