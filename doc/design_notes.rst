@@ -359,3 +359,21 @@ Sequencer bench blind to SECE_EN
    sequencer that ignored SECE_EN passed. That case now runs with a free-running clock. Of ten
    sequencer slips tried on the bench by hand, this was the one it missed before the change.
 
+Channel deck of the fit ran without its sequencer
+   The channel netlist names the sequencer's image through ``$ROOT``, which signoff expands in
+   its own decks and ngspice does not. The fit's first channel run therefore warned of
+   mismatched XSPICE and co-simulator input counts (12 against 0), ran no extraction and
+   reported 99.3 nJ. The fit now writes its decks with the project's includes inlined and
+   ``$ROOT`` expanded, and fails a run on that warning, on a missing include and on an instance
+   line that ngspice ignores.
+
+Negative transfer resistance from the handover
+   The first fit took the chip's transfer loss as the inductor current times LX2 - V_STORE - LX1,
+   and got -65 ohm. For about 1 us at the handover N1 still carries the whole 4.2 mA to VSS
+   while LX2 rises. The fit now takes the loss as the energy the inductor delivers less the
+   energy into C_STORE.
+
+P1 drop read before it settled
+   At 400 us into the P1 run V_REC was still settling after the turn-on at a quarter of the peak
+   current. The two current steps of the fit are now at 700 and 1000 us.
+

@@ -291,6 +291,66 @@ CPU time of the model, user time of single runs: one cycle 0.56 s, the harvest w
 gives 173.77 nJ and the mean power is 20.87 uW. The sequencer bench and the reset test
 (``signoff sim logic``) take 3.6 s.
 
+The fit and the planted circuit fault
+------------------------------------
+
+The fault is chosen among slips of one device that a fit carries into the model. Each was tried
+at tt on an edited copy of the netlist through the fit, and the model was then run with the
+fitted parameters (extracted NVC and diode, commit 163d7ce).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Effect on the fit
+     - Model energy
+     - Caught at 155.5 nJ
+   * - Diode bias mirror Xmo2 at W=2 for 40 (the planted fault)
+     - t_p1_off 571 us
+     - 141.1 nJ
+     - yes
+   * - Diode bias mirror Xmo2 at W=4
+     - t_p1_off 346 us
+     - 157.1 nJ
+     - no
+   * - Diode compensation capacitor ten times larger
+     - t_p1_off 103 us
+     - not run
+     - no
+   * - Last TG1 driver supplied from VDIG
+     - r_ring 32 ohm, residual 243 mV
+     - not run (about 6 nJ a cycle less)
+     - no
+   * - Bias core Xmn1 at W=80
+     - TG1 never closes, the fit stops
+     - none
+     - no, a failed bench is not a catch
+   * - N2 written with a tenth of its fingers
+     - a larger r_transfer
+     - 1 to 2 nJ less
+     - no
+
+The model moves little with most parameters, because SECE recovers what the rectifier loses.
+With the fitted tt parameters, r_transfer of 100, 250 and 500 ohm gives 173.9, 167.3 and
+161.0 nJ, a P1 drop up to 0.3 V costs about 3 nJ, and a turn-off and TRIG 300, 500 and 700 us
+after the current zero give 157.9, 153.3 and 146.8 nJ. Only a late trigger takes the model below
+the bar. Under the planted fault, model_agreement reads 5.83% (transistors 149.87 nJ), so that
+row alone would not catch it, and the fault aims at model_harvest_typical. A narrowed copy of
+the configuration with only that row and its fault (``signoff run ... --only faults -j 2``, not
+committed) caught it in 735 s.
+
+The fit's quiescent run at ss_cold fails its gmin and source stepping, and ngspice falls back to
+a transient operating point, which converges in about 18 s. The fitted i_q is 0.651 uA at tt,
+against 0.663 uA from the idle bench, 1.091 uA at ss_cold and 0.835 uA at ff_hot. i_q does not
+enter the energy into C_STORE, so model_agreement does not depend on it, and the ss_cold value
+was not checked against a transistor run of the idle bench at that corner.
+
+CPU time (user time of ``signoff sim``, one other run beside it): the bench ``model`` takes
+6 min 13 s at tt, 6 min 59 s at ss_cold and 7 min 44 s at ff_hot, of which the fit is about
+70 s (NVC 4 s, P1 10 s, peak 5 s, SECE 25 s, quiescent 18 s) and the one-cycle channel run with
+two extractions about 5 min. ``burst`` takes 2 min 11 s, 2 min 43 s and 2 min 27 s. The plan's
+lines are 4 and 1 minutes, so burst exceeds twice its line and model one and a half times.
+
 Datasheet curves
 ----------------
 
@@ -340,6 +400,14 @@ ring lasts 12.75 us and the transfer to the park 12.75 us.
 
 CPU time of CI
 --------------
+
+``signoff run signoff/hadsece.toml`` alone on commit 1de9cc1 took 24.3 minutes on 8 cores and
+170 CPU minutes (spec 1359 s, faults 96 s), with the model, burst, logic and flow benches and
+five planted faults in place. The same run on commit 355c3a8 and the two after it, with
+ngspice's default sparse solver and the model fault aimed at the bench that also runs the
+transistor channel, took 38.4 minutes and 242 CPU minutes (spec 1964 s, faults 337 s), partly
+beside a single-core run of another worker. KLU took 2 min 31 s of ``extract`` at tt down to
+1 min 59 s in a hand run of the same deck, and moved its residual from 40.87 to 40.59 mV.
 
 A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
 the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
