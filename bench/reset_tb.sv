@@ -47,7 +47,7 @@ module reset_tb;
         !$isunknown(channel.sequencer.vm_sync) || !$isunknown(channel.sequencer.length) ||
         !$isunknown(channel.sequencer.cycles) || !$isunknown(channel.sequencer.tg1_on) ||
         !$isunknown(channel.sequencer.n1_on) || !$isunknown(channel.sequencer.n2_on) ||
-        !$isunknown(channel.sequencer.hold)) begin
+        !$isunknown(channel.sequencer.hold) || !$isunknown(channel.sequencer.settled)) begin
       $display("a register of the sequencer is known before reset");
       $fatal(1);
     end
