@@ -261,7 +261,9 @@ proc fit::sece {wave vdd} {
 # RUNS
 # Each block deck gets the corner's header and netlist in front, and the stimulus in place of
 # its own .param lines of the same name. Files it includes from the project are inlined, because
-# the channel netlist names the sequencer image by $ROOT, which ngspice does not expand.
+# the channel netlist names the sequencer image by $ROOT, which ngspice does not expand. ngspice
+# also lowercases that path, so it reaches the project through a link named root in the run
+# folder, whatever the case of the project's own path.
 proc fit::expand {path} {
     variable root
     set channel [open $path]
@@ -272,7 +274,7 @@ proc fit::expand {path} {
         if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> name]} {
             lappend text {*}[expand [file join $root $name]]
         } else {
-            lappend text [string map [list {$ROOT} $root] $line]
+            lappend text [string map [list {$ROOT} ./root] $line]
         }
     }
     return $text
@@ -286,6 +288,10 @@ proc fit::prepare {deck dir stimulus} {
             set line ".param $name=[dict get $stimulus $name]"
         }
         lappend text $line
+    }
+    set link [file join $dir root]
+    if {[catch {file lstat $link status}]} {
+        file link -symbolic $link $fit::root
     }
     set path [file join $dir [file rootname [file tail $deck]].sp]
     set channel [open $path w]

@@ -134,6 +134,13 @@ test deck-known {a deck runs and prints its figure} {
 test deck-stimulus {the stimulus replaces a .param of the same name} {
     near [fit::figure [fit::simulate tests/cases/fit_deck_known.spice $decks {level 2}] current] 2e-3 1e-9
 } 1
+test deck-root {$ROOT becomes a link in the run folder, which ngspice's lowercasing keeps} {
+    set channel [open [fit::prepare tests/cases/fit_deck_root.spice $decks {}]]
+    set text [read $channel]
+    close $channel
+    list [regexp {sim_args=\["\./root/build/rtl/hadsece_seq\.vvp"\]} $text] \
+        [expr {[file normalize [file readlink $decks/root]] eq $root}]
+} {1 1}
 test deck-broken {a deck that ngspice refuses fails} {
     catch {fit::simulate tests/cases/fit_deck_broken.spice $decks {}}
 } 1
