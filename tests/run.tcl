@@ -26,20 +26,34 @@ foreach test [lsort [glob -nocomplain -directory tests *.test]] {
 }
 
 # SIGN-OFF
+# The configurations run side by side, because the drawn blocks' own runs are short and mostly
+# single-threaded, and would otherwise wait for the channel's. Each writes its log and then its
+# exit status.
 file mkdir build/ci
+set names {}
 foreach config [lsort [glob -directory signoff *.toml]] {
     if {[string match *.limits.toml $config]} {
         continue
     }
     set name [file rootname [file tail $config]]
-    set log build/ci/$name.log
-    set status [catch {exec signoff run $config >& $log} message]
-    set channel [open $log]
+    file delete -force build/ci/$name.log build/ci/$name.status
+    exec sh -c {signoff run "$1" > "$2.log" 2>&1; echo $? > "$2.status"} sh $config build/ci/$name &
+    lappend names $name
+}
+
+foreach name $names {
+    while {![file exists build/ci/$name.status]} {
+        after 5000
+    }
+    set channel [open build/ci/$name.status]
+    set status [string trim [read $channel]]
+    close $channel
+    set channel [open build/ci/$name.log]
     set text [string trimright [read $channel]]
     close $channel
     puts $text
     set verdict [lindex [split $text \n] end]
-    set ok [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}]
+    set ok [expr {$status eq "0" && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}]
     report "signoff $name" $ok $verdict
 }
 
