@@ -367,6 +367,13 @@ Channel deck of the fit ran without its sequencer
    ``$ROOT`` expanded, and fails a run on that warning, on a missing include and on an instance
    line that ngspice ignores.
 
+Sequencer image lost in a checkout with capitals in its path
+   In a CI clone under /tmp/ci5.PLl1 the bench ``model`` failed at every corner: ngspice
+   lowercases the d_cosim argument, so the inlined absolute path of the sequencer image no
+   longer existed. signoff's own decks reach the image through a link in the run folder. The fit
+   now does the same, with a link named root to the project, and a test checks the deck it
+   writes.
+
 Negative transfer resistance from the handover
    The first fit took the chip's transfer loss as the inductor current times LX2 - V_STORE - LX1,
    and got -65 ohm. For about 1 us at the handover N1 still carries the whole 4.2 mA to VSS

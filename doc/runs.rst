@@ -409,6 +409,13 @@ transistor channel, took 38.4 minutes and 242 CPU minutes (spec 1964 s, faults 3
 beside a single-core run of another worker. KLU took 2 min 31 s of ``extract`` at tt down to
 1 min 59 s in a hand run of the same deck, and moved its residual from 40.87 to 40.59 mV.
 
+A whole ``.ci/run`` on a clean clone of commit 1a17669 took 34.6 minutes on 8 cores and 222 CPU
+minutes, with the three configurations one after the other (hadsece 30.4 minutes, nvc 5 minutes).
+Its bench ``model`` failed at once at every corner (see the design notes), so a passing run costs
+about 20 CPU minutes more. The per-run times of its channel benches were about a quarter longer
+than in the run on commit 1de9cc1 above, on the same machine. The configurations now run side by
+side, so the drawn blocks' runs no longer follow the channel's.
+
 A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
 the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
 30 minutes and about 150 CPU minutes, so the CPU aim is missed by about a fifth. The same run on
