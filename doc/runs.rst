@@ -416,6 +416,11 @@ about 20 CPU minutes more. The per-run times of its channel benches were about a
 than in the run on commit 1de9cc1 above, on the same machine. The configurations now run side by
 side, so the drawn blocks' runs no longer follow the channel's.
 
+A whole ``.ci/run`` on a clean clone of commit 778ad08, with the configurations side by side, took
+33.7 minutes on 8 cores: the channel's sign-off 32.3 minutes (spec rows 1810 s, faults 130 s),
+nvc and diode beside it. Every figure of that run equals the run of 1de9cc1. The aim of
+30 minutes is missed by about a tenth, and the pending list says so.
+
 A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
 the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
 30 minutes and about 150 CPU minutes, so the CPU aim is missed by about a fifth. The same run on
