@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] .. model fit.tcl]
 
 set stimulus $fit::harvest
-set parameters $fit::parameters
 
 # The channel deck is the harvest deck up to its control section, which stops after the
 # VM-SECE window here, so that only its two extractions are simulated.
@@ -36,41 +35,32 @@ if {[catch {
     set fit [fit::run $stimulus]
 
     # MODEL
-    set settings [dict merge $stimulus {sece_en 1}]
-    foreach name $parameters {
-        dict set settings $name [dict get $fit $name]
-    }
+    set settings [fit::settings [dict merge $stimulus {sece_en 1}] $fit]
     set output [fit::model model/harvest_tb.sv $dir $settings]
     set e_model [fit::figure $output e_sece_nj]
     set e_model_vm [fit::figure $output e_vm_nj]
 
     # TRANSISTORS
-    if {$alone} {
-        puts [format "e_model_nj = %.4f" $e_model]
-        puts [format "e_model_vm_nj = %.4f" $e_model_vm]
-        foreach name $parameters {
-            puts [format "%s = %.6g" $name [dict get $fit $name]]
+    if {!$alone} {
+        set output [fit::simulate [channel_deck $dir] $dir $stimulus]
+        set store_error [fit::figure $output vstore_error_mv]
+        if {$store_error > 10} {
+            error "V_STORE is $store_error mV off at the start of the window, so the .ic was lost"
         }
-        exit 0
-    }
-    set output [fit::simulate [channel_deck $dir] $dir $stimulus]
-    set store_error [fit::figure $output vstore_error_mv]
-    if {$store_error > 10} {
-        error "V_STORE is $store_error mV off at the start of the window, so the .ic was lost"
-    }
-    set e_transistor [fit::figure $output e_sece_nj]
-    if {$e_transistor <= 0} {
-        error "transistor energy $e_transistor nJ"
+        set e_transistor [fit::figure $output e_sece_nj]
+        if {$e_transistor <= 0} {
+            error "transistor energy $e_transistor nJ"
+        }
     }
 } message]} {
     fit::fail $message
 }
 
-puts [format "error_pct = %.4f" [expr {abs($e_model - $e_transistor) / $e_transistor * 100}]]
 puts [format "e_model_nj = %.4f" $e_model]
-puts [format "e_transistor_nj = %.4f" $e_transistor]
 puts [format "e_model_vm_nj = %.4f" $e_model_vm]
-foreach name $parameters {
-    puts [format "%s = %.6g" $name [dict get $fit $name]]
+if {!$alone} {
+    puts [format "error_pct = %.4f" [expr {abs($e_model - $e_transistor) / $e_transistor * 100}]]
+    puts [format "e_transistor_nj = %.4f" $e_transistor]
+    puts [format "ring_residual_mv = %.4f" [expr {[dict get $fit residual] * 1e3}]]
 }
-puts [format "ring_residual_mv = %.4f" [expr {[dict get $fit residual] * 1e3}]]
+fit::print $fit

@@ -6,6 +6,22 @@ namespace eval fit {
     variable parameters {r_nvc t_nvc v_p1 r_p1 t_p1_off t_trig_zero t_trig_peak r_ring r_transfer t_p2_off i_q}
 }
 
+# The stimulus with the fitted parameters in it, as the model's plusargs take them
+proc fit::settings {stimulus fit} {
+    variable parameters
+    foreach name $parameters {
+        dict set stimulus $name [dict get $fit $name]
+    }
+    return $stimulus
+}
+
+proc fit::print {fit} {
+    variable parameters
+    foreach name $parameters {
+        puts [format "%s = %.6g" $name [dict get $fit $name]]
+    }
+}
+
 proc fit::fail {message} {
     puts stderr "[file tail $::argv0]: $message"
     exit 1
