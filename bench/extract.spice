@@ -27,6 +27,7 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 .options xtrtol=7
 
 .control
+set num_threads=1
 save v(vrec) v(lx2) v(xdut.tg1_on) v(xdut.n1_on) v.xstore.vmeter#branch v.xinductor.vmeter#branch v(cstore_top)
 tran 2u 4.4m 0 2u uic
 

@@ -32,6 +32,7 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 .options xtrtol=7
 
 .control
+set num_threads=1
 save v(cstore_top) v.xstore.vmeter#branch v.xinductor.vmeter#branch v(lx2) v(xdut.n1_on)
 let t_stop=2.5*period+0.17m
 tran 2u $&t_stop 0 2u uic

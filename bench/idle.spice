@@ -25,6 +25,7 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 .options xtrtol=7
 
 .control
+set num_threads=1
 save v.xsupply.vchip#branch v.xsupply.vdig#branch v(clk) v(cstore_top)
 tran 10u 6m 0 10u uic
 

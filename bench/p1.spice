@@ -60,6 +60,7 @@ xsupply VCHIP VDIG board_supply
 .ic v(cstore_top)={vstore0} v(xstore.esr)={vstore0} v(VREC)=0
 
 .control
+set num_threads=1
 save v(VREC) v(VSTORE) v(VM_H) v(TRIG) v(HOLD_H) v.xstore.vmeter#branch
 tran 1u $&tstop 0 $&tmax
 

@@ -48,6 +48,7 @@ iinject 0 xdut.stage dc 0 ac 0
 .csparam ibeam={ibeam}
 
 .control
+set num_threads=1
 save v(VREC) v(VSTORE) v(xdut.gate) v(xdut.stage) i(vinject) i(vstore) v(IB_DIODE)
 
 * OPERATING POINT

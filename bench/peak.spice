@@ -27,6 +27,7 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 * The run ends 330 us after the fourth peak, past the 150 us allowed for TRIG and the 50 us
 * that the clock may take to start.
 .control
+set num_threads=1
 save v(xdut.tg1_on) v(xdut.vm_h) v(vrec) v(cstore_top)
 tran 2u 17m 0 2u uic
 

@@ -54,6 +54,7 @@ cw_vm_h VM_H 0 0.2p
 xsupply VCHIP VDIG board_supply
 
 .control
+set num_threads=1
 save v(VREC) v(VM_H) v(TRIG) i(vmeter_pkd)
 tran 1u $&tend 0 $&tmax
 

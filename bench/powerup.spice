@@ -22,6 +22,7 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 .options xtrtol=7
 
 .control
+set num_threads=1
 save v(xdut.xsece.tg1_g) v(xdut.xsece.n1_g) v(xdut.xsece.n2_g) v(xdut.xsece.p2_g) v(xdut.xsece.cl_g)
 + v(vrec) v(lx1) v(lx2) v(vstore) v(xdut.pg_h) v(vchip)
 tran 5u 3.5m uic

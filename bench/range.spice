@@ -32,6 +32,7 @@ xsoc CLK CLK_REQ RST_N SECE_EN COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 
 .options xtrtol=7
 
 .control
+set num_threads=1
 save v(cstore_top) v.xstore.vmeter#branch v(vrec) v(lx2)
 let t_end=0.3m+period
 let t_stop=t_end+0.17m

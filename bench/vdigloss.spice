@@ -53,6 +53,7 @@ rreset reset_source RST_N 100
 .options xtrtol=7
 
 .control
+set num_threads=1
 save v(xdut.xsece.tg1_g) v(xdut.xsece.n1_g) v(xdut.xsece.n2_g) v(xdut.xsece.p2_g)
 + v(vrec) v(lx1) v(lx2) v(vstore) v(vdig) v(xdut.hold_h) v(cstore_top) v(loss_a)
 tran 2u 4.8m 0 2u uic

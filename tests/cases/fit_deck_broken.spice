@@ -4,6 +4,7 @@ vsource a 0 1
 rload a 0
 
 .control
+set num_threads=1
 op
 let current=-vsource#branch
 echo "current = $&current"

@@ -5,6 +5,7 @@ vsource a 0 {level}
 rload a 0 1k
 
 .control
+set num_threads=1
 op
 let current=-vsource#branch
 echo "current = $&current"

@@ -2,6 +2,7 @@ settling time: core never starts
 vsignal signal 0 pwl(0 0 0.5m 1n 5m 1n)
 rsignal signal 0 1k
 .control
+set num_threads=1
 tran 10u 5m
 let settle_signal=v(signal)
 let settle_start=1m

@@ -2,6 +2,7 @@ settling time: dips below 90% until 2.4 ms, ramp ends at 1 ms
 vsignal signal 0 pwl(0 0 0.5m 50n 2m 50n 2.01m 40n 2.4m 40n 2.41m 50n 5m 50n)
 rsignal signal 0 1k
 .control
+set num_threads=1
 tran 10u 5m
 let settle_signal=v(signal)
 let settle_start=1m
