@@ -421,6 +421,15 @@ A whole ``.ci/run`` on a clean clone of commit 778ad08, with the configurations 
 nvc and diode beside it. Every figure of that run equals the run of 1de9cc1. The aim of
 30 minutes is missed by about a tenth, and the pending list says so.
 
+Until commit b419da3 only the tracking, start-up, SECE, loop and fit decks set ngspice's
+``num_threads`` to 1; the other channel decks ran on ngspice's default of two threads, so eight
+runs side by side asked for sixteen threads of eight cores. A hand run of the deck of ``harvest``
+at tt (from the ``signoff run`` of commit 1de9cc1, the channel with its extracted NVC and diode,
+nothing else running) took 254 s of wall time and 459 s of CPU on two threads, and 355 s and 346 s
+of CPU on one: a quarter less CPU for the same figures (176.817 nJ, gain 3.25925, 15009 time
+points, 70135 iterations). Three quarters of its time is the loading of the device models (265 of
+351 s). Every deck now sets one thread.
+
 A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
 the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
 30 minutes and about 150 CPU minutes, so the CPU aim is missed by about a fifth. The same run on
