@@ -368,7 +368,8 @@ Curves
 ------
 
 Each curve is drawn by ``make datasheet`` (doc/plot_datasheet.tcl) from transistor runs of the
-harvest bench at typical on the extracted NVC and active diode, commit bf0d0c8, recorded with their figures in the recorded runs (doc/runs.rst).
+harvest bench at typical on the extracted NVC and active diode, commit bf0d0c8, recorded with
+their figures in the Recorded runs, section Datasheet curves.
 
 .. image:: datasheet_energy.png
 

@@ -5,9 +5,8 @@ The plan was reviewed from the specification and the architecture alone, by read
 calculation. Each row below is a failing case that the review showed, with the fix taken into the
 plan and the test or run that covers it. A second review of the plan added rows 10 to 13, and
 the review of the first cut of the channel added rows 14 to 21, and the first CI run on the
-drawn blocks row 22. The
-column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded in
-``doc/runs.rst``. Where the covering run does not exist yet, the row says so.
+drawn blocks row 22. The column "Test or run" names benches of ``signoff/hadsece.toml`` and runs
+in the Recorded runs. Where the covering run does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +31,7 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
      - Blocks tracking as benched
      - 17 nF across PA-PB behind the 1 kohm source, and the pairs swap with overlap.
      - ``track`` prints the time of its maximum. The run at tt with and without the 17 nF is in
-       ``doc/runs.rst`` (137 mV worst without it, 6.8 mV with it).
+       the Recorded runs, section Tracking without Cp (137 mV worst without it, 6.8 mV with it).
    * - 3
      - The tracking error is twice the comparator error, so a 2 mV sigma fails at 3 sigma in some
        of 30 samples.
@@ -55,7 +54,8 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
      - P1's gate is regulated to hold V_REC - V_STORE at a positive few mV while current flows.
        HOLD forces P1 off, and an extraction starts only while VM is low.
      - ``p1`` at every corner, with the detector on VM_H and a HOLD_H pulse after the current
-       zero. A 10-sample run of ``p1`` at tt is in ``doc/runs.rst``.
+       zero. A 10-sample run of ``p1`` at tt is in the Recorded runs,
+       section P1 under mismatch.
    * - 6
      - A late or inaccurate SoC clock costs energy and residual, and COUNT read mid-write can
        swing V_REC to -1 V.
@@ -81,8 +81,10 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs recorded
        analog configurations.
      - Degrades CI time
      - N1 and N2 park LX1 and LX2 at VSS. VM-SECE is measured over one cycle from Cp = 0.
-     - CPU time of every bench at tt in ``doc/runs.rst``. Several benches exceed twice the
-       plan's line, which the same file records.
+     - CPU time of every bench at tt in the Recorded runs, sections CPU time of CI and
+       CPU time of the first cut. Several benches exceed twice the plan's line, which the same
+       sections record. Every deck runs on one thread, and CI on a clean clone of commit
+       0b630cc took 29.2 minutes on 8 cores.
    * - 10
      - A reset or a loss of power-good during the ring leaves the inductor current no path at
        LX2, which then rises far beyond its pin range.

@@ -430,6 +430,14 @@ of CPU on one: a quarter less CPU for the same figures (176.817 nJ, gain 3.25925
 points, 70135 iterations). Three quarters of its time is the loading of the device models (265 of
 351 s). Every deck now sets one thread.
 
+A whole ``.ci/run`` on a clean clone of commit 0b630cc, with every deck on one thread and the
+configurations side by side, took 29.2 minutes (1750 s) on 8 cores and 204 CPU minutes of the
+machine: the channel's spec rows 1572 s and its faults 121 s, nvc and diode beside it. All 440 row
+values of its channel sign-off (values.csv) equal those of the run of 1de9cc1. The aim of 30
+minutes is met, with less than a tenth to spare; the per-run times on this machine have varied by
+about a quarter between runs of the same commit. The last runs to end were range at ff_hot, 49 nF
+and 90 Hz (458 s, started at 1034 s of the spec rows) and the fit-only bench ``fitted`` (66 s).
+
 A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
 the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
 30 minutes and about 150 CPU minutes, so the CPU aim is missed by about a fifth. The same run on

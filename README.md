@@ -31,7 +31,7 @@ Multi-Axial Human Motion" (ISSCC, paper 27.4), here for one beam.
 ## Results
 
 Every figure below was made by `signoff run signoff/hadsece.toml` on commit 1de9cc1 (24 minutes on
-8 cores). The NVC and the active diode are simulated on their extracted layouts (Magic,
+8 cores), and `.ci/run` on a clean clone of commit 0b630cc gave every one of them again. The NVC and the active diode are simulated on their extracted layouts (Magic,
 capacitance only) in every row, and the detector, the SECE switches and the bias on their
 schematics with estimated wire loads. The model rows come from the real-number model, fitted at
 each corner from block runs of the same netlists, and the logic and flow rows from the
@@ -70,8 +70,8 @@ ff_hot (3.6 V, 70 C). Ranges are over the mismatch samples of the row.
 
 The planted faults are caught: two in circuits (the bias start-up injector, and a bias mirror of
 the diode that the fitted model carries), two in the layouts (a gate bar of the drawn NVC, the
-replica gate of the drawn diode) and one in the sequencer (its ring one clock short). `signoff/pending` lists what is still open, and CI
-prints it. Runs that CI does not repeat (harvest under mismatch, the range sweep, the crossings,
+replica gate of the drawn diode) and one in the sequencer (its ring one clock short).
+`signoff/pending` lists what is still open, and CI prints it. Runs that CI does not repeat (harvest under mismatch, the range sweep, the crossings,
 300 tracking samples, the datasheet's curves) are in `doc/runs.rst`, and the datasheet is
 `doc/datasheet.rst`.
 
