@@ -384,3 +384,11 @@ P1 drop read before it settled
    At 400 us into the P1 run V_REC was still settling after the turn-on at a quarter of the peak
    current. The two current steps of the fit are now at 700 and 1000 us.
 
+
+Channel decks on two threads each
+   CI on a clean clone took 33.3 to 33.7 minutes against its aim of 30. Only the tracking,
+   start-up, SECE, loop and fit decks set ngspice's ``num_threads``; the harvest, range, peak,
+   extract, detector, P1 and power decks ran on ngspice's default of two threads, so eight runs
+   side by side asked for sixteen threads of eight cores. The harvest deck at tt alone took
+   459 s of CPU on two threads and 346 s on one, with the same figures. Every deck now sets one
+   thread, and CI on a clean clone of commit 0b630cc took 29.2 minutes.
