@@ -387,8 +387,9 @@ P1 drop read before it settled
 
 Channel decks on two threads each
    CI on a clean clone took 33.3 to 33.7 minutes against its aim of 30. Only the tracking,
-   start-up, SECE, loop and fit decks set ngspice's ``num_threads``; the harvest, range, peak,
-   extract, detector, P1 and power decks ran on ngspice's default of two threads, so eight runs
-   side by side asked for sixteen threads of eight cores. The harvest deck at tt alone took
-   459 s of CPU on two threads and 346 s on one, with the same figures. Every deck now sets one
-   thread, and CI on a clean clone of commit 0b630cc took 29.2 minutes.
+   start-up, SECE, loop and fit decks set ngspice's ``num_threads``; harvest, range, peak,
+   extract, vdigloss, powerup, idle, pkd, p1, p1loop and the datasheet's extraction deck ran on
+   ngspice's default of two threads, so eight runs side by side asked for sixteen threads of
+   eight cores. The harvest deck at tt alone took 459 s of CPU on two threads and 346 s on one,
+   with the same figures. Every deck now sets one thread, and CI on a clean clone of commit
+   0b630cc took 29.2 minutes.
