@@ -28,7 +28,7 @@ foreach test [lsort [glob -nocomplain -directory tests *.test]] {
 # SIGN-OFF
 # The configurations run side by side, because the drawn blocks' own runs are short and mostly
 # single-threaded, and would otherwise wait for the channel's. Each writes its log and then its
-# exit status.
+# exit status, by a rename, so that the status file is whole once it exists.
 file mkdir build/ci
 set names {}
 foreach config [lsort [glob -directory signoff *.toml]] {
@@ -36,8 +36,9 @@ foreach config [lsort [glob -directory signoff *.toml]] {
         continue
     }
     set name [file rootname [file tail $config]]
-    file delete -force build/ci/$name.log build/ci/$name.status
-    exec sh -c {signoff run "$1" > "$2.log" 2>&1; echo $? > "$2.status"} sh $config build/ci/$name &
+    file delete -force build/ci/$name.log build/ci/$name.part build/ci/$name.status
+    exec sh -c {signoff run "$1" > "$2.log" 2>&1; echo $? > "$2.part"; mv "$2.part" "$2.status"} \
+        sh $config build/ci/$name &
     lappend names $name
 }
 
