@@ -438,6 +438,10 @@ minutes is met, with less than a tenth to spare; the per-run times on this machi
 about a quarter between runs of the same commit. The last runs to end were range at ff_hot, 49 nF
 and 90 Hz (458 s, started at 1034 s of the spec rows) and the fit-only bench ``fitted`` (66 s).
 
+The same on commit c695be0, whose test command writes each configuration's exit status by a rename,
+took 28.5 minutes (1709 s): spec rows 1546 s, faults 96 s, 9 passed, 0 failed, and again every row
+value of the channel sign-off equal to the run of 1de9cc1.
+
 A whole ``.ci/run`` on a clean clone of commit c6f5d30 (layouts, extraction and ``signoff run`` on
 the three configurations) took 27.4 minutes on 8 cores and 184 CPU minutes, against the aim of
 30 minutes and about 150 CPU minutes, so the CPU aim is missed by about a fifth. The same run on
