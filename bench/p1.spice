@@ -14,6 +14,8 @@ hadsece p1: active diode and detector over one half cycle of beam current from z
 .csparam vdd={vdd}
 .csparam tmax={tmax}
 .csparam vdig={vdig}
+.csparam ipeak={ipeak}
+.csparam cp={cp}
 
 * ACTIVE DIODE, DETECTOR AND BIAS
 xdut VREC VSTORE VM_H HOLD_H PG_H IB_DIODE VCHIP 0 hadsece_diode
@@ -89,6 +91,20 @@ let ireturn=-istore*(istore lt 0)
 meas tran returned integ ireturn from=$&half to=$&tstop
 let reverse_nc=returned*1e9
 echo "reverse_nc = $&reverse_nc"
+
+* CHARGE AUDIT
+* Up to 100 us after the current zero, before the extraction pulse. The source has delivered
+* Ip (1 - cos(2 pi f t)) / (2 pi f), of which Cp keeps Cp V(VREC), and C_STORE may take no more
+* than the rest plus 20 nA over the window.
+let t_audit=half+100u
+meas tran q_audit integ istore from=0 to=$&t_audit
+meas tran vrec_audit find v(VREC) at=$&t_audit
+let q_source=ipeak*(1-cos(6.283185*freq*t_audit))/(6.283185*freq)
+let q_allowed=q_source-cp*vrec_audit+20n*t_audit
+let audit_ratio=q_audit/q_allowed
+let q_source_nc=q_source*1e9
+echo "q_source_nc = $&q_source_nc"
+echo "audit_ratio = $&audit_ratio"
 
 * TRIGGER
 let mid_chip=vdd/2

@@ -29,10 +29,17 @@ rhold hold_h 0 10k
 * swap the ringing current (up to 1 mA) lands on Cp as a 60 mV jump. Gear damps it.
 .options method=gear
 
+* START STATE
+* The bench starts with `tran ... uic` from this state instead of an operating point, which
+* converges only through ngspice's transient fallback. Supply and bias start at their working
+* point with power-good high, and the comparator settles long before the measured cycle.
+.ic v(vchip)={vdd} v(vsrc)={vdd} v(pg_h)={vdd}
+.ic v(xbias.vn)=0.6 v(xbias.vp)=2.4 v(xbias.start)={vdd} v(xbias.pgq)={vdd}
+
 .control
 set num_threads=1
 save pa pb vrec
-tran 1u 16.667m 0 $&maxstep
+tran 1u 16.667m 0 $&maxstep uic
 let period = 8.3333m
 let error = abs(v(vrec) - abs(v(pa) - v(pb)))
 let late = error*(time ge period)
