@@ -5,7 +5,7 @@ RTL := rtl/hadsece_seq.sv rtl/hadsece_seq_ngspice.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all rtl layout extract plots datasheet harvest flow test crossings harvest-mismatch range-sweep track-mismatch clean
+.PHONY: all rtl layout extract plots datasheet harvest flow test crossings harvest-mismatch range-sweep ring-sweep track-mismatch clean
 
 all: rtl layout extract
 
@@ -86,16 +86,20 @@ CROSSINGS := ff_hot_low ss_cold_rc_low ff_hot_rc_high
 SHORTEST := track p1 pkd startup sece
 RANGES := cp=17n,freq=160,count=38 cp=49n,freq=90,count=65 cp=17n,freq=90,count=38 \
   cp=49n,freq=160,count=65 vstore0=0.8 vstore0=1.5
+RINGS := count=51 clock=4.04e6 clock=3.96e6 vstore0=0.8 vstore0=1.5 cp=17n,count=38 \
+  cp=49n,count=65 cp=17n,count=51 cp=49n,freq=160,count=65,vstore0=1.5
 at_flags = $(patsubst %,--at %,$(subst $(comma), ,$(1)))
 comma := ,
 
 CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(SHORTEST),build/runs/crossing_$(b)@$(c).log))
 MISMATCH_LOGS := $(foreach c,$(CORNERS),build/runs/mismatch_harvest_$(c).log)
 RANGE_LOGS := $(foreach c,$(CORNERS),$(foreach p,$(RANGES),build/runs/range_$(c)@$(p).log))
+RING_LOGS := $(foreach c,$(CORNERS),$(foreach p,$(RINGS),build/runs/ring_$(c)@$(p).log))
 
 crossings: $(CROSSING_LOGS)
 harvest-mismatch: $(MISMATCH_LOGS)
 range-sweep: $(RANGE_LOGS)
+ring-sweep: $(RING_LOGS)
 track-mismatch: build/runs/track_300.log
 
 build/runs/crossing_%.log: | rtl layout extract
@@ -110,6 +114,11 @@ build/runs/range_%.log: | rtl layout extract
 	tclsh scripts/record.tcl $@ $(SIGNOFF) sim signoff/hadsece.toml range \
 	  --corner $(firstword $(subst @, ,$*)) $(call at_flags,$(lastword $(subst @, ,$*))) \
 	  --samples 0 -j 1 --out build/runs/range_$*
+
+build/runs/ring_%.log: | rtl layout extract
+	tclsh scripts/record.tcl $@ $(SIGNOFF) sim bench/ring.toml ring \
+	  --corner $(firstword $(subst @, ,$*)) $(call at_flags,$(lastword $(subst @, ,$*))) \
+	  --samples 0 -j 1 --out build/runs/ring_$*
 
 # The schematic NVC, because one run of the extracted NVC costs three times as much.
 build/runs/track_300.log: | rtl layout extract

@@ -27,30 +27,27 @@ save v(xdut.xsece.tg1_g) v(xdut.xsece.n1_g) v(xdut.xsece.n2_g) v(xdut.xsece.p2_g
 + v(vrec) v(lx1) v(lx2) v(vstore) v(xdut.pg_h) v(vchip)
 tran 5u 3.5m uic
 
-* GATE ABOVE SOURCE
-* The source of each NMOS switch is the lower of its two terminals.
-let tg1_source=(v(vrec)+v(lx1)-abs(v(vrec)-v(lx1)))/2
-let p2_source=(v(lx2)+v(vstore)-abs(v(lx2)-v(vstore)))/2
-let tg1_drive=v(xdut.xsece.tg1_g)-tg1_source
-let p2_drive=v(xdut.xsece.p2_g)-p2_source
-meas tran tg1_max max tg1_drive from=0 to=3m
-meas tran n1_max max v(xdut.xsece.n1_g) from=0 to=3m
-meas tran n2_max max v(xdut.xsece.n2_g) from=0 to=3m
-meas tran p2_max max p2_drive from=0 to=3m
-meas tran clamp_max max v(xdut.xsece.cl_g) from=0 to=3m
-let gate_max=vecmax(tg1_max)
-if n1_max gt gate_max
-  let gate_max=n1_max
-end
-if n2_max gt gate_max
-  let gate_max=n2_max
-end
-if p2_max gt gate_max
-  let gate_max=p2_max
-end
-echo "gate_max_v = $&gate_max"
-echo "clamp_gate_max_v = $&clamp_max"
+* SWITCHES WITHOUT VDIG
+* TG1 and P2 stay open over the whole ramp. N1 and N2 follow V_CHIP, checked once power-good
+* has risen, because below its threshold V_CHIP is too low to matter for either.
+let tg1_gate=v(xdut.xsece.tg1_g)
+let tg1_a=v(vrec)
+let tg1_b=v(lx1)
+let p2_gate=v(xdut.xsece.p2_g)
+let p2_a=v(lx2)
+let p2_b=v(vstore)
+let n1_gate=v(xdut.xsece.n1_g)
+let n2_gate=v(xdut.xsece.n2_g)
+let gate_chip=v(vchip)
+let gate_window=time le 3m
+source $ROOT/bench/measure/switch_gates.ngs
+echo "open_gate_max_v = $&open_gate_max"
 meas tran pg_rise when v(xdut.pg_h)=1.5 rise=1
+let gate_window=(time ge pg_rise)*(time le 3m)
+source $ROOT/bench/measure/switch_gates.ngs
+echo "park_gate_sag_v = $&park_gate_sag"
+meas tran clamp_max max v(xdut.xsece.cl_g) from=0 to=3m
+echo "clamp_gate_max_v = $&clamp_max"
 let pg_rise_ms=pg_rise*1e3
 echo "pg_rise_ms = $&pg_rise_ms"
 .endc

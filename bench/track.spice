@@ -32,17 +32,18 @@ rhold hold_h 0 10k
 * START STATE
 * The bench starts with `tran ... uic` from this state instead of an operating point, which
 * converges only through ngspice's transient fallback. Supply and bias start at their working
-* point with power-good high, and the comparator settles long before the measured cycle.
+* point with power-good high, and the comparator has settled long before the measured cycle,
+* which runs from a quarter period to five quarters and holds both crossings of the input.
 .ic v(vchip)={vdd} v(vsrc)={vdd} v(pg_h)={vdd}
 .ic v(xbias.vn)=0.6 v(xbias.vp)=2.4 v(xbias.start)={vdd} v(xbias.pgq)={vdd}
 
 .control
 set num_threads=1
 save pa pb vrec
-tran 1u 16.667m 0 $&maxstep uic
+tran 1u 10.417m 0 $&maxstep uic
 let period = 8.3333m
 let error = abs(v(vrec) - abs(v(pa) - v(pb)))
-let late = error*(time ge period)
+let late = error*(time ge period/4)
 let worst = 1e3*vecmax(late)
 let tworst = 1e3*vecmax(time*(late ge vecmax(late)))
 echo "error_mv = $&worst"

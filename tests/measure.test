@@ -74,4 +74,21 @@ test bias-constant {a single V_CHIP value gives no figure} {
     catch {figure bias_constant bias_good_ms}
 } 1
 
+# SWITCH GATES
+test gates-known {TG1 1.0 V above its source and N1 0.4 V below V_CHIP} {
+    list [figure gates_known open_gate_max_v] [figure gates_known park_gate_sag_v]
+} {1 0.4}
+test gates-swapped {P2 and N2 with the larger values, the other order} {
+    list [figure gates_swapped open_gate_max_v] [figure gates_swapped park_gate_sag_v]
+} {1 0.4}
+test gates-window {values outside the window do not count} {
+    list [figure gates_window open_gate_max_v] [figure gates_window park_gate_sag_v]
+} {0.2 0.1}
+test gates-empty {an empty window gives no figure} {
+    catch {figure gates_empty open_gate_max_v}
+} 1
+test gates-missing {a missing N2 gate gives no sag figure} {
+    catch {figure gates_missing park_gate_sag_v}
+} 1
+
 cleanupTests
