@@ -27,10 +27,11 @@ set_output_delay {*}$outside -max 50 $outputs
 set_output_delay {*}$outside -min 0 $outputs
 
 # ASYNCHRONOUS INPUTS
-# TRIG and VM come from the detector on this die with no relation to CLK, so they get no outside
-# delay. Both pass two-stage synchronisers and TRIG also releases the arming flag's set, so their
-# paths get a bound in place of a setup check, and no hold or removal check.
-set asynchronous [get_ports {trig vm}]
+# TRIG and VM come from the detector and ZERO from the handover latch of the SECE switches, all
+# on this die with no relation to CLK, so they get no outside delay. Each passes a two-stage
+# synchroniser and TRIG also releases the arming flag's set, so their paths get a bound in place
+# of a setup check, and no hold or removal check.
+set asynchronous [get_ports {trig vm zero}]
 set_input_delay {*}$outside 0 $asynchronous
 set_max_delay -ignore_clock_latency 100 -from $asynchronous
 set_false_path -hold -from $asynchronous

@@ -7,6 +7,7 @@ module hadsece_seq (
   input  logic       rst_n,
   input  logic       trig,       // detector, asynchronous
   input  logic       vm,         // P1 conducting, asynchronous
+  input  logic       zero,       // handover latch, asynchronous
   input  logic       sece_en,
   input  logic [6:0] count,
   output logic       tg1_on,
@@ -21,12 +22,16 @@ module hadsece_seq (
   state_t     state;
   logic [1:0] trig_sync;
   logic [1:0] vm_sync;
+  logic [1:0] zero_sync;
   logic [6:0] length;
-  logic [6:0] cycles;
+  logic [7:0] cycles;        // COUNT + 4 needs the eighth bit
+  logic [7:0] ceiling;
+  logic       zero_low;      // ZERO sampled low in this ring
   logic       armed;
   logic       arm_n;
   logic       settled;
   logic       start;
+  logic       handover;
   logic       finish;
 
   // SYNCHRONISERS
@@ -35,9 +40,11 @@ module hadsece_seq (
     if (!rst_n) begin
       trig_sync <= 2'b11;
       vm_sync   <= 2'b00;
+      zero_sync <= 2'b00;
     end else begin
       trig_sync <= {trig_sync[0], trig};
       vm_sync   <= {vm_sync[0], vm};
+      zero_sync <= {zero_sync[0], zero};
     end
 
   // ARMING
@@ -60,15 +67,27 @@ module hadsece_seq (
     else if (!trig_sync[1])
       settled <= 1'b1;
 
-  assign start  = (state == IDLE) && settled && armed && trig_sync[1] && !vm_sync[1];
-  assign finish = (state == TRANSFER) && (cycles == length);
+  // ZERO QUALIFIER
+  // A ZERO that is already high when the ring starts (a value left in the synchroniser while the
+  // clock was stopped, or a latch that failed to clear) must not end the ring early. ZERO counts
+  // only after it has been sampled low within the ring, so only a rise inside the ring ends it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      zero_low <= 1'b0;
+    else
+      zero_low <= (state == RING) && (zero_low || !zero_sync[1]);
+
+  assign ceiling  = {1'b0, length} + 8'd4;
+  assign start    = (state == IDLE) && settled && armed && trig_sync[1] && !vm_sync[1];
+  assign handover = (state == RING) && ((zero_low && zero_sync[1]) || cycles == ceiling);
+  assign finish   = (state == TRANSFER) && (cycles == {1'b0, length});
 
   // EXTRACTION
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state  <= IDLE;
       length <= 7'd0;
-      cycles <= 7'd0;
+      cycles <= 8'd0;
       tg1_on <= 1'b0;
       n1_on  <= 1'b1;
       n2_on  <= 1'b1;
@@ -85,19 +104,21 @@ module hadsece_seq (
 
         OPEN: begin
           tg1_on <= 1'b1;
-          cycles <= 7'd1;
+          cycles <= 8'd1;
           state  <= RING;
         end
 
+        // The handover latch has already opened TG1 and N1 and closed N2 when ZERO arrives,
+        // so the commands below only follow it. The ceiling ends a ring that ZERO missed.
         RING:
-          if (cycles == length) begin
+          if (handover) begin
             tg1_on <= 1'b0;
             n1_on  <= 1'b0;
             n2_on  <= 1'b1;
-            cycles <= 7'd1;
+            cycles <= 8'd1;
             state  <= TRANSFER;
           end else begin
-            cycles <= cycles + 7'd1;
+            cycles <= cycles + 8'd1;
           end
 
         TRANSFER:
@@ -106,7 +127,7 @@ module hadsece_seq (
             hold  <= 1'b0;
             state <= IDLE;
           end else begin
-            cycles <= cycles + 7'd1;
+            cycles <= cycles + 8'd1;
           end
 
         default:

@@ -3,15 +3,16 @@
 `timescale 1ns / 1ps
 
 module hadsece_seq_ngspice (
-  input  logic [11:0] pins_in,   // clk rst_n trig vm sece_en count[6:0]
+  input  logic [12:0] pins_in,   // clk rst_n trig vm zero sece_en count[6:0]
   output logic [4:0]  pins_out   // tg1_on n1_on n2_on hold clk_req
 );
 
   hadsece_seq sequencer (
-    .clk     (pins_in[11]),
-    .rst_n   (pins_in[10]),
-    .trig    (pins_in[9]),
-    .vm      (pins_in[8]),
+    .clk     (pins_in[12]),
+    .rst_n   (pins_in[11]),
+    .trig    (pins_in[10]),
+    .vm      (pins_in[9]),
+    .zero    (pins_in[8]),
     .sece_en (pins_in[7]),
     .count   (pins_in[6:0]),
     .tg1_on  (pins_out[4]),

@@ -21,6 +21,7 @@ xin_clk CLK VSS VSS VDIG VDIG clk_b sky130_fd_sc_hd__buf_1
 xin_rst RST_N VSS VSS VDIG VDIG rst_b sky130_fd_sc_hd__buf_1
 xin_trig TRIG VSS VSS VDIG VDIG trig_b sky130_fd_sc_hd__buf_1
 xin_vm VM VSS VSS VDIG VDIG vm_b sky130_fd_sc_hd__buf_1
+xin_zero ZERO VSS VSS VDIG VDIG zero_b sky130_fd_sc_hd__buf_1
 xin_en SECE_EN VSS VSS VDIG VDIG en_b sky130_fd_sc_hd__buf_1
 xin_c6 COUNT6 VSS VSS VDIG VDIG c6_b sky130_fd_sc_hd__buf_1
 xin_c5 COUNT5 VSS VSS VDIG VDIG c5_b sky130_fd_sc_hd__buf_1
@@ -33,9 +34,9 @@ xin_c0 COUNT0 VSS VSS VDIG VDIG c0_b sky130_fd_sc_hd__buf_1
 * SEQUENCER
 * A single threshold keeps the bridge from passing an unknown level, which the RTL would
 * count as a second clock edge.
-aseq_in [clk_b rst_b trig_b vm_b en_b c6_b c5_b c4_b c3_b c2_b c1_b c0_b]
-+ [clk_d rst_d trig_d vm_d en_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] hadsece_seq_in
-aseq [clk_d rst_d trig_d vm_d en_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
+aseq_in [clk_b rst_b trig_b vm_b zero_b en_b c6_b c5_b c4_b c3_b c2_b c1_b c0_b]
++ [clk_d rst_d trig_d vm_d zero_d en_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] hadsece_seq_in
+aseq [clk_d rst_d trig_d vm_d zero_d en_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + [tg1_d n1_d n2_d hold_d req_d] hadsece_seq_rtl
 aseq_out [tg1_d n1_d n2_d hold_d req_d] [tg1_a n1_a n2_a hold_a req_a] hadsece_seq_out
 
