@@ -3,6 +3,7 @@
 module logic_tb;
 
   localparam real CLOCK = 250.0;     // ns
+  localparam int  OWN = -1;          // ring length set by the model's own comparator
 
   real        PA, PB, VREC, VSTORE, LX1, LX2;
   real        IBEAM;
@@ -29,6 +30,7 @@ module logic_tb;
   wire hold   = channel.sequencer.hold;
   wire trig   = channel.trig;
   wire vm     = channel.vm;
+  wire latch  = channel.latch;
 
   // CHECKS
   int failures = 0;
@@ -62,10 +64,12 @@ module logic_tb;
   real t_park;
   real t_hold_rise;
   real t_hold_fall;
+  real t_latch = -1.0;
   logic req_with_trig;
   logic n1_at_close;
   logic n2_at_close;
   logic n2_in_transfer;
+  logic latch_opened;
   logic vm_seen;
   logic in_extraction = 1'b0;
   logic reset_applied = 1'b0;
@@ -113,6 +117,13 @@ module logic_tb;
       in_extraction   = 1'b0;
     end
 
+  // The latch must switch the model's TG1, N1 and N2 in its own time step, before the
+  // sequencer follows.
+  always @(posedge latch) begin
+    t_latch = $realtime;
+    #0.001 latch_opened = !channel.tg1 && !channel.n1 && channel.n2;
+  end
+
   // VM while a half cycle runs, for the peak case
   always @(posedge vm) vm_seen = 1'b1;
 
@@ -126,21 +137,26 @@ module logic_tb;
   real half;
   int  previous_extractions;
 
+  // RST_N falls after time zero, because a two-state simulator sees no edge in an RST_N that
+  // starts low.
   initial begin
-    RST_N   = 1'b0;
+    RST_N   = 1'b1;
     SECE_EN = 1'b0;
     COUNT   = 7'd0;
     #1;
+    RST_N   = 1'b0;
     half    = 0.5e9 / board.freq;
     SECE_EN = 1'b1;
     COUNT   = 7'd51;
     #1999 RST_N = 1'b1;
     wait_until(half);
 
-    // Normal extraction at the current zero
-    extraction("first", 51, 2e-6);
+    // Normal extraction, ended by the comparator
+    extraction("first", 51, 2e-6, OWN, 1'b1);
+    check(ring_clocks < 55, "first: ring ended by the comparator");
 
-    // COUNT and SECE_EN rewritten in the ring
+    // COUNT and SECE_EN rewritten in the ring, which runs to the ceiling of the old COUNT
+    latch_forced(0.0);
     fork
       begin
         @(posedge tg1_on);
@@ -149,9 +165,10 @@ module logic_tb;
         SECE_EN = 1'b0;
       end
     join_none
-    extraction("rewritten in the ring", 51, 2e-6);
+    extraction("rewritten in the ring", 51, 2e-6, 55, 1'b1);
 
-    // The new COUNT at the next extraction, SECE_EN dropped in its ring
+    // The new COUNT at the next extraction, SECE_EN dropped in its ring. Its ceiling of 44
+    // clocks comes before the comparator.
     SECE_EN = 1'b1;
     fork
       begin
@@ -160,7 +177,8 @@ module logic_tb;
         SECE_EN = 1'b0;
       end
     join_none
-    extraction("next after the rewrite", 40, 2e-6);
+    extraction("next after the rewrite", 40, 2e-6, OWN, 1'b1);
+    check(ring_clocks == 44, "next after the rewrite: ring ended by the ceiling of the new COUNT");
 
     // VM-only, with a free-running clock
     board.free_running = 1'b1;
@@ -184,15 +202,16 @@ module logic_tb;
         vm_seen           = 1'b0;
       end
     join_none
-    extraction("late clock", 51, 50e-6);
+    extraction("late clock", 51, 50e-6, OWN, 1'b1);
 
     // Peak case
-    extraction("peak", 51, 2e-6);
+    extraction("peak", 51, 2e-6, OWN, 1'b1);
     check(vm_seen === 1'b0, "peak: VM never rose in the half cycle");
 
-    // Reset in the ring
+    // Reset in the ring, with ZERO raised during the reset
     // The coil still carries current at the release, so no extraction may start before TRIG
-    // has fallen, and the beam pins must stay inside their -0.3 V limit.
+    // has fallen, and the beam pins must stay inside their -0.3 V limit. ZERO is held high
+    // across the release, so the synchroniser is clocked with it.
     previous_extractions = extractions;
     lowest_pin = 0.0;
     fork
@@ -206,11 +225,17 @@ module logic_tb;
         check(n2_on === 1'b1, "reset: N2 closed");
         check(hold === 1'b0, "reset: HOLD low");
         check(CLK_REQ === 1'b0, "reset: CLK_REQ low at the pin");
-        #1000;
+        #499 force channel.zero_out = 1'b1;
+        #501;
+        check(tg1_on === 1'b0 && n1_on === 1'b1 && n2_on === 1'b1 && hold === 1'b0
+              && CLK_REQ === 1'b0, "reset: outputs held with ZERO high");
         check(channel.i_p2 == 0.0 && LX2 == 0.0, "reset: P2 open and LX2 at VSS at the pin");
         check(LX1 == 0.0, "reset: LX1 at VSS at the pin");
         #1000 RST_N = 1'b1;
         reset_applied = 1'b1;
+        #(5e3 + 10 * CLOCK) release channel.zero_out;
+        check((^{tg1_on, n1_on, n2_on, hold, CLK_REQ}) !== 1'bx,
+              "reset: no unknown output after the release with ZERO high");
       end
     join_none
     wait_until($realtime + half / 2);
@@ -218,8 +243,38 @@ module logic_tb;
     check(channel.i_l == 0.0, "reset: no current left in L_EXT");
     check(extractions == previous_extractions + 1, "reset: no extraction restarted before TRIG falls");
     check(lowest_pin >= -0.3, $sformatf("reset: PA and PB above -0.3 V, lowest %.3f V", lowest_pin));
+
+    // The 1.6 V beam is back for the rest of the half cycle. The 0.5 V beam alone would leave a
+    // peak of V_REC near the detector's floor of 0.19 V, set by the residual before the reset.
+    board.vpoc = 1.6;
     wait_until($realtime + half / 2);
-    extraction("first after the reset", 51, 2e-6);
+    extraction("first after the reset", 51, 2e-6, OWN, 1'b1);
+
+    // ZERO FORCED
+    // A ZERO that rises between two clock edges ends the ring at the third edge after it.
+    latch_forced(10.5);
+    extraction("ZERO early", 51, 2e-6, 13, 1'b1);
+    latch_forced(51.5);
+    extraction("ZERO late", 51, 2e-6, 54, 1'b1);
+    latch_forced(0.0);
+    extraction("ZERO never", 51, 2e-6, 55, 1'b1);
+
+    // ZERO LEFT HIGH
+    // A ZERO that is high before the ring starts counts only once it has been sampled low.
+    zero_stale(0.0, 0.0);
+    extraction("ZERO high through the ring", 51, 2e-6, 55, 1'b1);
+    zero_stale(5.5, 20.5);
+    extraction("ZERO high at the start, low, then rising", 51, 2e-6, 23, 1'b1);
+
+    // TOP OF THE COUNT RANGE
+    // The ceiling of COUNT + 4 passes 127. A ring without ZERO runs past the half period of
+    // L_EXT and Cp, where the coil current has reversed, so the pins are not checked there.
+    top_of_range(123);
+    top_of_range(124);
+    top_of_range(127);
+
+    COUNT = 7'd51;
+    extraction("after the longest ring", 51, 2e-6, OWN, 1'b1);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
@@ -229,32 +284,91 @@ module logic_tb;
   // WATCHDOG
   // The run must end with the stimulus, so a hang prints no figure.
   initial begin
-    #(100e6);
+    #(200e6);
     $display("logic_tb did not finish");
     $fatal(1);
   end
 
-  task automatic extraction(input string name, input int length, input real start);
-    int previous;
-    previous = extractions;
+  task automatic top_of_range(input int length);
+    COUNT = length[6:0];
+    extraction($sformatf("COUNT %0d with ZERO", length), length, 2e-6, OWN, 1'b1);
+    latch_forced(0.0);
+    extraction($sformatf("COUNT %0d without ZERO", length), length, 2e-6, length + 4, 1'b0);
+  endtask
 
-    // Pins in the middle of the ring and early in the transfer
+  // ZERO STIMULI
+  // The latch is forced for the model as a whole, so TG1 and N1 open with it. It is held low
+  // from the closing of TG1, and raised after the given number of clocks unless that is 0.
+  task automatic latch_forced(input real after);
     fork
       begin
         @(posedge tg1_on);
-        #(length * CLOCK / 2);
-        check(LX1 == VREC && LX2 == 0.0, {name, ": LX1 at VREC and LX2 at VSS in the ring"});
+        force channel.latch = 1'b0;
+        if (after > 0.0) begin
+          #(after * CLOCK);
+          force channel.latch = 1'b1;
+        end
         @(negedge tg1_on);
-        #(4 * CLOCK);
-        check(LX1 == 0.0 && LX2 == VSTORE && channel.i_p2 > 0.0,
-              {name, ": LX1 at VSS and LX2 at VSTORE in the transfer"});
+        #(CLOCK / 2) release channel.latch;
       end
     join_none
+  endtask
+
+  // ZERO at the sequencer alone, high from now on. It falls and rises again after the given
+  // numbers of clocks from the closing of TG1, unless they are 0.
+  task automatic zero_stale(input real fall, input real rise);
+    force channel.zero_out = 1'b1;
+    fork
+      begin
+        @(posedge tg1_on);
+        if (fall > 0.0) begin
+          #(fall * CLOCK) force channel.zero_out = 1'b0;
+          #((rise - fall) * CLOCK) force channel.zero_out = 1'b1;
+        end
+        @(negedge tg1_on);
+        #(CLOCK / 2) release channel.zero_out;
+      end
+    join_none
+  endtask
+
+  // EXTRACTION
+  // ring is the expected number of clocks with TG1 closed, or OWN where the model's comparator
+  // sets it: then the ring ends at the third clock edge after the latch, or at COUNT + 4.
+  task automatic extraction(input string name, input int length, input real start,
+                            input int ring, input logic pins);
+    int previous;
+    int expected;
+    previous = extractions;
+    t_latch  = -1.0;
+    latch_opened = 1'bx;
+
+    // Pins early in the ring and early in the transfer
+    if (pins)
+      fork
+        begin
+          @(posedge tg1_on);
+          #(1.5 * CLOCK);
+          check(LX1 == VREC && LX2 == 0.0, {name, ": LX1 at VREC and LX2 at VSS in the ring"});
+          @(negedge channel.n1);
+          #(4 * CLOCK);
+          check(LX1 == 0.0 && LX2 == VSTORE && channel.i_p2 > 0.0,
+                {name, ": LX1 at VSS and LX2 at VSTORE in the transfer"});
+        end
+      join_none
 
     #(half / 2);
+    expected = ring;
+    if (ring == OWN) begin
+      expected = length + 4;
+      if (t_latch > t_tg1_close) begin
+        check(latch_opened === 1'b1, {name, ": the latch opened TG1 and N1 and closed N2 at once"});
+        if ($rtoi($floor((t_latch - t_tg1_close) / CLOCK)) + 3 < expected)
+          expected = $rtoi($floor((t_latch - t_tg1_close) / CLOCK)) + 3;
+      end
+    end
     check(extractions == previous + 1, {name, ": one extraction"});
-    check(ring_clocks == length, $sformatf("%s: TG1 and N1 closed for %0d clocks, %0d expected",
-                                           name, ring_clocks, length));
+    check(ring_clocks == expected, $sformatf("%s: TG1 and N1 closed for %0d clocks, %0d expected",
+                                             name, ring_clocks, expected));
     check(transfer_clocks == length, $sformatf("%s: transfer for %0d clocks, %0d expected",
                                                name, transfer_clocks, length));
     check(n1_at_close === 1'b1 && t_n1_open == t_tg1_open, {name, ": N1 closed over the ring"});

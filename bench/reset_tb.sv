@@ -44,7 +44,8 @@ module reset_tb;
     // The test means nothing if an initial value sets a register. armed alone is known here,
     // because TRIG low sets it asynchronously.
     if (!$isunknown(channel.sequencer.state) || !$isunknown(channel.sequencer.trig_sync) ||
-        !$isunknown(channel.sequencer.vm_sync) || !$isunknown(channel.sequencer.length) ||
+        !$isunknown(channel.sequencer.vm_sync) || !$isunknown(channel.sequencer.zero_sync) ||
+        !$isunknown(channel.sequencer.zero_low) || !$isunknown(channel.sequencer.length) ||
         !$isunknown(channel.sequencer.cycles) || !$isunknown(channel.sequencer.tg1_on) ||
         !$isunknown(channel.sequencer.n1_on) || !$isunknown(channel.sequencer.n2_on) ||
         !$isunknown(channel.sequencer.hold) || !$isunknown(channel.sequencer.settled)) begin
@@ -53,6 +54,8 @@ module reset_tb;
     end
 
     // RESET, CLOCK STOPPED
+    // ZERO is unknown until the release, as the latch may be before VDIG is up.
+    force channel.zero_out = 1'bx;
     RST_N = 1'b0;
     #100;
     count_unknowns("reset with the clock stopped");
@@ -63,6 +66,7 @@ module reset_tb;
     count_unknowns("reset with the clock running");
 
     // RELEASE
+    release channel.zero_out;
     RST_N = 1'b1;
     #(5 * 250);
     count_unknowns("after the release");

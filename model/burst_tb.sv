@@ -39,14 +39,19 @@ module burst_tb;
   );
 
   // BURST
-  // Both channels start from Cp = 0 at a current zero, with C_STORE at vstore0.
+  // Both channels start from Cp = 0 at a current zero, with C_STORE at vstore0. RST_N is
+  // asserted by a fall after time zero, because a two-state simulator sees no edge in an RST_N
+  // that starts low.
   initial begin
-    RST_N = 1'b0;
-    #2000 RST_N = 1'b1;
+    RST_N = 1'b1;
+    #1 RST_N = 1'b0;
+    #1999 RST_N = 1'b1;
   end
 
+  // Both models are read once they have stepped to the end.
   initial begin
     #(LENGTH * 1e9);
+    wait (sece.stepped >= LENGTH * 1e9 && vm.stepped >= LENGTH * 1e9);
     $display("vstore_start_v = %.6f", sece.vstore0);
     $display("e_sece_uj = %.6f", sece.e_store * 1e6);
     $display("e_vm_uj = %.6f", vm.e_store * 1e6);

@@ -16,32 +16,34 @@ module hadsece_board #(
 
   // STIMULUS
   // The table of plusargs is with the parameters of the model.
-  real freq = 120.0;
-  real vpoc = 1.6;
-  int  count_value = 51;
-  int  sece_value = 1;
+  function automatic real setting(input string name, input real value);
+    real given;
+    if ($value$plusargs({name, "=%f"}, given))
+      return given;
+    return value;
+  endfunction
 
-  initial begin
-    void'($value$plusargs("freq=%f", freq));
-    void'($value$plusargs("vpoc=%f", vpoc));
-    void'($value$plusargs("count=%d", count_value));
-    void'($value$plusargs("sece_en=%d", sece_value));
-    count   = count_value[6:0];
-    sece_en = (sece_value != 0);
-  end
+  real freq        = setting("freq", 120.0);
+  real vpoc        = setting("vpoc", 1.6);
+  int  count_value = $rtoi(setting("count", 51));
+  int  sece_value  = $rtoi(setting("sece_en", 1));
+
+  assign count   = count_value[6:0];
+  assign sece_en = (sece_value != 0);
 
   // BEAM
-  // A sinusoidal current in parallel with Cp, from a current zero at time zero. The model
-  // averages it over each of its steps, so 1 us updates are ample at 160 Hz.
+  // A sinusoidal current in parallel with Cp, from a current zero at time zero. It is updated
+  // every 1 us with its value at the middle of the update, and the model integrates it as held,
+  // which is ample at 160 Hz.
   localparam real UPDATE = 1e-6;
   localparam real TWO_PI = 6.283185307179586;
 
-  initial IBEAM = 0.0;
-
   always #(UPDATE * 1e9) begin
+    realtime now;
     real t;
     real amplitude;
-    t = $realtime * 1e-9;
+    now = $realtime;
+    t = now * 1e-9 + 0.5 * UPDATE;
     amplitude = TWO_PI * freq * cp * vpoc;
     if (DECAY > 0.0)
       amplitude = amplitude * $exp(-t / DECAY);

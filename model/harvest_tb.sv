@@ -23,17 +23,30 @@ module harvest_tb;
   );
 
   // FIRST TRANSFER
-  // From the opening of N1 at the end of the first ring to its closing at the park.
+  // From the model's opening of N1 at the end of the first ring to its closing at the park, and
+  // the residual on V_REC 1 us after the opening. The model's own switch states are watched,
+  // because they change inside its step, after its totals. N1 can fall at time zero before the
+  // reset, so the first closing of TG1 is waited for first.
   real transfer_store;
   real transfer_inductor;
+  real residual;
 
   initial begin
     real q_store;
     real q_inductor;
-    @(negedge channel.sequencer.n1_on);
+    @(posedge channel.tg1);
+    @(negedge channel.n1);
     q_store    = channel.q_store;
     q_inductor = channel.q_inductor;
-    @(posedge channel.sequencer.n1_on);
+    fork
+      begin
+        realtime now;
+        #1000 now = $realtime;
+        wait (channel.stepped >= now);
+        residual = channel.VREC;
+      end
+    join_none
+    @(posedge channel.n1);
     transfer_store    = channel.q_store - q_store;
     transfer_inductor = channel.q_inductor - q_inductor;
   end
@@ -45,10 +58,14 @@ module harvest_tb;
   real period;
   real sece_until;
 
+  // RESET
+  // Asserted by a fall after time zero, because a two-state simulator sees no edge in an RST_N
+  // that starts low, and the sequencer would then start unreset.
   initial begin
-    RST_N   = 1'b0;
+    RST_N   = 1'b1;
     SECE_EN = 1'b0;
-    #2000 RST_N = 1'b1;
+    #1 RST_N = 1'b0;
+    #1999 RST_N = 1'b1;
   end
 
   initial begin
@@ -63,10 +80,7 @@ module harvest_tb;
     sece_until = period + 0.17e-3;
     SECE_EN    = sece_en;
     fork
-      begin
-        wait_until(sece_until);
-        SECE_EN = 1'b0;
-      end
+      #(sece_until * 1e9 - $realtime) SECE_EN = 1'b0;
     join_none
     wait_until(0.3e-3);
     e_start      = channel.e_store;
@@ -86,11 +100,17 @@ module harvest_tb;
     $display("gain = %.4f", e_sece / e_vm);
     $display("transfer_store_nc = %.4f", transfer_store * 1e9);
     $display("transfer_inductor_nc = %.4f", transfer_inductor * 1e9);
+    $display("residual_mv = %.4f", residual * 1e3);
     $finish;
   end
 
+  // The model's totals are read once it has stepped to the time asked for, so that they do not
+  // depend on which process runs first in that time step.
   task automatic wait_until(input real t);
+    realtime now;
     #(t * 1e9 - $realtime);
+    now = $realtime;
+    wait (channel.stepped >= now);
   endtask
 
 endmodule

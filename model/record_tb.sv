@@ -10,7 +10,10 @@ module record_tb;
   logic [6:0] count;
   logic       sece_en;
 
-  hadsece_model channel (
+  // LOAD
+  // 68 kohm takes about the harvested power at 1.2 V, so V_STORE stays inside its pin range
+  // over seconds. A plusarg r_load replaces it.
+  hadsece_model #(.R_LOAD(68e3)) channel (
     .PA(PA), .PB(PB), .VREC(VREC), .VSTORE(VSTORE), .LX1(LX1), .LX2(LX2),
     .CLK(CLK), .CLK_REQ(CLK_REQ), .RST_N(RST_N), .SECE_EN(sece_en), .COUNT(count),
     .IBEAM(IBEAM)
@@ -21,18 +24,13 @@ module record_tb;
     .sece_en(sece_en)
   );
 
-  // LOAD
-  // 68 kohm takes about the harvested power at 1.2 V, so V_STORE stays inside its pin range
-  // over seconds. A plusarg r_load replaces it.
-  localparam real LOAD = 68e3;
-
-  initial
-    if (!$test$plusargs("r_load="))
-      channel.r_load = LOAD;
-
+  // RESET
+  // Asserted by a fall after time zero, because a two-state simulator sees no edge in an RST_N
+  // that starts low.
   initial begin
-    RST_N = 1'b0;
-    #2000 RST_N = 1'b1;
+    RST_N = 1'b1;
+    #1 RST_N = 1'b0;
+    #1999 RST_N = 1'b1;
   end
 
   // RECORD
@@ -64,12 +62,17 @@ module record_tb;
     $display("e_last_nj = %.4f", e_last * 1e9);
     $display("vstore_last_start_v = %.6f", vstore_last);
     $display("vstore_end_v = %.6f", channel.v_store);
-    $display("p_mean_uw = %.4f", channel.e_store / ($realtime * 1e-9) * 1e6);
+    $display("p_mean_uw = %.4f", channel.e_store / $realtime * 1e15);
     $finish;
   end
 
+  // The model's totals are read once it has stepped to the time asked for, so that they do not
+  // depend on which process runs first in that time step.
   task automatic wait_until(input real t);
+    realtime now;
     #(t * 1e9 - $realtime);
+    now = $realtime;
+    wait (channel.stepped >= now);
   endtask
 
 endmodule
