@@ -3,7 +3,8 @@ namespace eval fit {
 
     # Conditions of the harvest bench, where the benches fit the model, and what they fit
     variable harvest {freq 120 cp 30e-9 vpoc 1.6 vstore0 1.2 count 51 cstore 10e-6 l_ext 2.2e-3 r_ext 13.8}
-    variable parameters {r_nvc t_nvc v_p1 r_p1 t_p1_off t_trig_zero t_trig_peak r_ring r_transfer t_p2_off i_q}
+    variable parameters {r_nvc t_nvc v_p1 r_p1 t_p1_off t_trig_zero t_trig_peak r_ring r_transfer t_p2_off
+        v_zero t_zero i_q}
 }
 
 # The stimulus with the fitted parameters in it, as the model's plusargs take them
@@ -274,6 +275,19 @@ proc fit::sece {wave vdd} {
         residual $residual]
 }
 
+# ZERO COMPARATOR: taken as V_REC where the handover latch sets, and the delay from there to the
+# opening of TG1, so the model opens TG1 where the block does at this slope of V_REC.
+proc fit::zero {wave vdd} {
+    set time [column $wave time]
+    set half [expr {$vdd / 2.0}]
+    set latch [crossing $time [column $wave v(xsece.handover)] $half rise]
+    set open [crossing $time [column $wave v(xsece.tg1_g)] $half fall]
+    if {$open < $latch} {
+        error "TG1 opened before the handover latch set"
+    }
+    return [dict create v_zero [value_at $time [column $wave v(vrec)] $latch] t_zero [expr {$open - $latch}]]
+}
+
 # RUNS
 # Each block deck gets the corner's header and netlist in front, and the stimulus in place of
 # its own .param lines of the same name. Files it includes from the project are inlined, because
@@ -359,7 +373,8 @@ proc fit::run {stimulus} {
     set fit [dict merge $fit [peak [read_waveform [file join $dir peak.txt]] $vdig]]
 
     simulate $decks/sece.spice $dir $stimulus
-    set fit [dict merge $fit [sece [read_waveform [file join $dir sece.txt]] $vdd]]
+    set wave [read_waveform [file join $dir sece.txt]]
+    set fit [dict merge $fit [sece $wave $vdd] [zero $wave $vdd]]
 
     set log [simulate $decks/quiescent.spice $dir $stimulus]
     dict set fit i_q [figure $log i_q]

@@ -118,6 +118,18 @@ test sece-residual {40 mV on Cp 1 us after TG1 opens} {
 test sece-no-zero {a transfer current that never reaches zero fails} {
     catch {fit::sece [wave sece_nozero] 3.3}
 } 1
+test zero-threshold {V_REC is 0 V where the latch crosses half of V_CHIP at 2.5 us} {
+    near [dict get [fit::zero [wave zero_known] 3.3] v_zero] 0.0 1e-9
+} 1
+test zero-delay {TG1 opens 0.55 us after the latch sets} {
+    near [dict get [fit::zero [wave zero_known] 3.3] t_zero] 0.55e-6 1e-12
+} 1
+test zero-late {a latch that sets after TG1 has opened fails} {
+    catch {fit::zero [wave zero_late] 3.3}
+} 1
+test zero-missing {a waveform without the latch fails} {
+    catch {fit::zero [wave zero_missing] 3.3}
+} 1
 
 # DECKS
 # The decks run with an empty header and netlist in a folder of their own.
