@@ -384,6 +384,36 @@ P1 drop read before it settled
    At 400 us into the P1 run V_REC was still settling after the turn-on at a quarter of the peak
    current. The two current steps of the fit are now at 700 and 1000 us.
 
+First extraction lost in Verilator
+   Built with Verilator, harvest_tb reported 117.1 nJ and a gain of 2.13 against 176.9 nJ and
+   3.25 in Icarus, because V_REC was still at 1.209 V when the first ring ended. The testbenches
+   held RST_N low from time zero, and a two-state simulator sees no falling edge there, so the
+   sequencer started unreset with N1 open. Every testbench now asserts reset after time zero.
+
+Burst that never finished in Verilator
+   The integrator waited for its step or for a switch change through fork, join_any and
+   disable fork, which Verilator 5.046 makes slower with every step (120,000 steps took 587 s).
+   Each step's timer now runs in its own process, tagged with an id, and is left to run out.
+   burst_tb now takes 1.6 s in Verilator and 22.6 s in Icarus.
+
+Integrator stalled where the latch sets
+   Verilator 5.046 truncates ``$realtime * 1e-9`` to whole time units, so the step that ends at
+   the handover latch landed 0.86 ns late and the integrator stalled. The model reads
+   ``$realtime`` into a variable first.
+
+Results that followed the order of processes
+   A second wake in one time step did not sample the switches again, the integrator read IBEAM
+   and the testbenches read the totals in the same time step as a model step, trig and vm were
+   written to the sequencer with blocking assignments, the board read its plusargs in an initial
+   block, and record_tb wrote its load at time zero. Each is now ordered explicitly, and the
+   figures no longer change when the instance and source orders are reversed or the simulator
+   is changed: harvest_tb gives the same 10 digits in Icarus and Verilator.
+
+Sequencer bench lost an extraction after a reset
+   With the zero comparator the residual after a ring is smaller, and the 0.5 V beam of the
+   case "first after the reset" left a V_REC peak just under the detector's 0.19 V floor. The
+   bench returns to the 1.6 V beam midway through that half cycle.
+
 
 Channel decks on two threads each
    CI on a clean clone took 33.3 to 33.7 minutes against its aim of 30. Only the tracking,
