@@ -119,6 +119,14 @@ row n {
     {Xq1 pnp VCHIP g1} {Xq2 pnp VCHIP g2}
 }
 
+# UNPOWERED CLAMPS
+row n {
+    {Xmza1 0.42 20 1 PA PA za1} {Xmza2 0.42 20 1 za1 za1 za2} {Xmza3 0.42 20 1 za2 za2 za}
+    {Xmra 1 1 1 za VCHIP VSS} {Xmsa 10 0.5 2 PA za VSS}
+    {Xmsb 10 0.5 2 PB zb VSS} {Xmrb 1 1 1 zb VCHIP VSS}
+    {Xmzb3 0.42 20 1 zb2 zb2 zb} {Xmzb2 0.42 20 1 zb1 zb1 zb2} {Xmzb1 0.42 20 1 PB PB zb1}
+}
+
 # CHANNELS
 proc need {key net} {
     global nets

@@ -119,6 +119,23 @@ Xmlb PB g1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 a
 Xmhb PB g2 VREC VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
 Xmla PA g2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 m=10 ad=72.5 as=75.4 pd=514.5 ps=535.1
 
+* UNPOWERED CLAMP
+* Without VCHIP the beam can swing PA or PB by twice Vp,oc, and only the leakage of the switches
+* held it, at 5.2 V for Vp,oc 3 V and 5.9 V for 3.5 V at ff_hot, against the 5.5 V that the gate
+* oxide of the input pair takes. Each pin gets a shunt whose gate charges from the pin through
+* three long diodes and is held at VSS by VCHIP. A plain stack of diode-connected PMOS cannot do
+* it: four of W=100 L=0.5 need 4.7 V for 148 uA at ss_cold and leak 22 nA at 1.8 V at ff_hot.
+Xmsa PA za VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xmza1 PA PA za1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, for under 1 nA at 1.8 V
+Xmza2 za1 za1 za2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmza3 za2 za2 za VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmra za VCHIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmsb PB zb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xmzb1 PB PB zb1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmzb2 zb1 zb1 zb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmzb3 zb2 zb2 zb VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmrb zb VCHIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * SUBSTRATE PNP
 * The driver drains on g1 and g2 forward-bias into their n-well if VCHIP falls faster than the
 * gates discharge, which only happens at power-down.
