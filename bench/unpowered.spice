@@ -70,7 +70,7 @@ save v(pa) v(pb) v(vrec) v(vstore) v(cstore_top) v(vchip) v(lx1)
 + v(xdut.xpkd.hmid) v(xdut.xpkd.hmir) v(xdut.xpkd.tailh) v(xdut.xpkd.xhigh) v(xdut.xpkd.taild)
 + v(xdut.xpkd.rmir) v(xdut.xpkd.tailr) v(xdut.xpkd.low) v(xdut.xpkd.taill)
 + v(xdut.xpkd.lowd) v(xdut.xpkd.hold)
-+ v(xdut.xsece.tg1_g) v(xdut.xsece.n2_g)
++ v(xdut.xsece.tg1_g) v(xdut.xsece.n2_g) v(xdut.xsece.xzc.ng)
 tran 2u $&t_stop 0 2u uic
 
 * STATE AT THE START
@@ -103,9 +103,10 @@ echo "beam_max_v = $&beam_max"
 * GATE OXIDES
 * Every device with a terminal on PA, PB, VREC or LX1 is covered, gate to drain, to source and
 * to body: the four NVC switches, its input pair and its unpowered clamps, P1 and the diode
-* devices on VREC, the detector inputs on VREC and Xmhr, TG1 and N2. Every other node of the
-* channel is driven from V_CHIP, VDIG or V_STORE, or meets those pins only through a device that
-* is off. With every node saved at tt, no other node left -1.7 to 2.0 V without V_CHIP.
+* devices on VREC, the detector inputs on VREC and Xmhr, TG1, N2 and the zero comparator's
+* input device. Every other node of the channel is driven from V_CHIP, VDIG or V_STORE, or
+* meets those pins only through a device that is off. A run at tt that saved every node, before
+* the zero comparator was added, found no other node outside -1.7 to 2.0 V without V_CHIP.
 * The running maximum of two vectors a and b is (a + b + |a - b|)/2.
 let nvc=abs(v(xdut.xnvc.g1)-v(pa))
 let term=abs(v(xdut.xnvc.g1)-v(pb))
@@ -223,6 +224,10 @@ let sece=(sece+term+abs(sece-term))/2
 let term=abs(v(xdut.xsece.n2_g)-v(lx1))
 let sece=(sece+term+abs(sece-term))/2
 let term=abs(v(xdut.xsece.n2_g))
+let sece=(sece+term+abs(sece-term))/2
+let term=abs(v(xdut.xsece.xzc.ng)-v(vrec))
+let sece=(sece+term+abs(sece-term))/2
+let term=abs(v(xdut.xsece.xzc.ng))
 let sece=(sece+term+abs(sece-term))/2
 
 meas tran nvc_max max nvc from=$&t_absent to=$&t_stop

@@ -6,7 +6,7 @@ xbias IB_NVC IB_DIODE IB_PKD IB_SECE PG_H VCHIP VSS hadsece_bias
 xnvc PA PB VREC HOLD_H PG_H IB_NVC VCHIP VSS hadsece_nvc
 xdiode VREC VSTORE VM_H HOLD_H PG_H IB_DIODE VCHIP VSS hadsece_diode
 xpkd VREC VM_H TRIG VM IB_PKD VCHIP VDIG VSS hadsece_pkd
-xsece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD HOLD_H PG_H IB_SECE VCHIP VDIG VSS hadsece_sece
+xsece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD ZERO HOLD_H PG_H IB_SECE VCHIP VDIG VSS hadsece_sece
 
 * WIRE LOADS
 cw_vrec VREC VSS 2p

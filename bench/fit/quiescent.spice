@@ -9,7 +9,7 @@ xbias IB_NVC IB_DIODE IB_PKD IB_SECE PG_H VCHIP 0 hadsece_bias
 xnvc PA PB VREC HOLD_H PG_H IB_NVC VCHIP 0 hadsece_nvc
 xdiode VREC VSTORE VM_H HOLD_H PG_H IB_DIODE VCHIP 0 hadsece_diode
 xpkd VREC VM_H TRIG VM IB_PKD VCHIP VDIG 0 hadsece_pkd
-xsece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD HOLD_H PG_H IB_SECE VCHIP VDIG 0 hadsece_sece
+xsece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD ZERO HOLD_H PG_H IB_SECE VCHIP VDIG 0 hadsece_sece
 cw_vrec VREC 0 2p
 xin_trig TRIG 0 0 VDIG VDIG trig_seq sky130_fd_sc_hd__buf_1
 xin_vm VM 0 0 VDIG VDIG vm_seq sky130_fd_sc_hd__buf_1

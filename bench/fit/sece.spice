@@ -8,7 +8,7 @@ hadsece fit sece: one extraction from Cp at V_STORE through the NVC, the SECE sw
 .param clock=250n
 .param t_hold=1u
 .param t_ring={t_hold+clock}
-.param t_open={t_ring+count*clock}
+.param t_open={t_ring+(count+4)*clock}
 .param t_park={t_open+count*clock}
 .param t_stop={t_park+1u}
 .csparam t_stop={t_stop}
@@ -17,7 +17,7 @@ hadsece fit sece: one extraction from Cp at V_STORE through the NVC, the SECE sw
 * The NVC sits in the ring path as in the channel, and HOLD_H keeps its pair while V_REC rings
 * down to zero.
 xnvc PA PB VREC HOLD_H PG_H IB_NVC VCHIP 0 hadsece_nvc
-xsece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD HOLD_H PG_H IB_SECE VCHIP VDIG 0 hadsece_sece
+xsece VREC LX1 LX2 VSTORE TG1_ON N1_ON N2_ON HOLD ZERO HOLD_H PG_H IB_SECE VCHIP VDIG 0 hadsece_sece
 xbias IB_NVC IB_DIODE IB_PKD IB_SECE PG_H VCHIP 0 hadsece_bias
 xload_diode IB_DIODE IB_DIODE VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xload_pkd IB_PKD IB_PKD VCHIP VCHIP sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -42,8 +42,9 @@ xstore VSTORE cstore_top board_store
 xsupply VCHIP VDIG board_supply
 
 * SEQUENCER OUTPUTS
-* The order of the sequencer: N2 opens, TG1 closes for count clocks, then TG1 and N1 open as
-* N2 closes for count clocks, and N1 closes again at the end.
+* The order of the sequencer: N2 opens, TG1 closes, then TG1 and N1 open as N2 closes for count
+* clocks, and N1 closes again at the end. The commands follow at the ceiling of count + 4 clocks,
+* so the handover latch of the block ends the ring at the zero of V_REC before them.
 vtg1 tg1_source 0 pwl(0 0 {t_ring} 0 {t_ring+2n} {vdig} {t_open} {vdig} {t_open+2n} 0)
 vn1 n1_source 0 pwl(0 {vdig} {t_open} {vdig} {t_open+2n} 0 {t_park} 0 {t_park+2n} {vdig})
 vn2 n2_source 0 pwl(0 {vdig} {t_hold} {vdig} {t_hold+2n} 0 {t_open} 0 {t_open+2n} {vdig})
@@ -57,11 +58,13 @@ xbhold hold_source 0 0 VDIG VDIG HOLD sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(PA) v(PB) v(LX1) v(LX2) v(VSTORE) vinductor#branch v.xstore.vmeter#branch v(xsece.tg1_g) v(xsece.p2_g)
+save v(PA) v(PB) v(VREC) v(LX1) v(LX2) v(VSTORE) vinductor#branch v.xstore.vmeter#branch v(xsece.tg1_g) v(xsece.p2_g)
++ v(xsece.handover)
 tran 2n $&t_stop 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata sece.txt v(PA) v(PB) v(LX1) v(LX2) v(VSTORE) vinductor#branch v.xstore.vmeter#branch v(xsece.tg1_g) v(xsece.p2_g)
+wrdata sece.txt v(PA) v(PB) v(VREC) v(LX1) v(LX2) v(VSTORE) vinductor#branch v.xstore.vmeter#branch v(xsece.tg1_g) v(xsece.p2_g)
++ v(xsece.handover)
 .endc
 
 .end
