@@ -398,6 +398,95 @@ The rows of the harvest bench miss at the points away from V_STORE 1.2 V and Vp,
 they must, because their limits hold at that point only. In the extraction of bench wave the
 ring lasts 12.75 us and the transfer to the park 12.75 us.
 
+Pins without V_CHIP
+-------------------
+
+``signoff sim unpowered`` (bench/unpowered.spice): the channel harvests in VM-SECE at Vp,oc 3 V,
+then both supplies fall 20 us after the first extraction, when Cp has just been emptied, so the
+next half cycle swings the beam a full 2 Vp,oc. The figure is the largest voltage across any gate
+oxide on PA, PB, VREC or LX1 while V_CHIP is below 0.1 V, over about 2.3 beam cycles. Extracted
+NVC and diode, commit be9376b (the NVC with its clamp) and, without the clamp, the NVC of the
+commit before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 49 nF, 160 Hz, no clamp
+     - 4.79 V
+     - 4.80 V
+     - 5.23 V
+   * - 49 nF, 160 Hz, with the clamp
+     - 3.09 V
+     - 3.28 V
+     - 3.05 V
+   * - 17 nF, 160 Hz, with the clamp
+     - 3.17 V
+     - 3.12 V
+     - 2.88 V
+
+At Vp,oc 3.5 V and ff_hot the stress is 5.89 V without the clamp and 3.32 V with it. No pin went
+below -0.27 V and V_REC stayed below 0.26 V without V_CHIP. The clamp alone (its device lines on
+the schematic, one pin driven with 148 uA) holds 4.30, 3.87 and 3.41 V at ss_cold, tt and ff_hot,
+and leaks 0.007, 0.019 and 0.37 nA a pin at 1.8 V with V_CHIP present. The NVC grew from
+136,443 to 150,099 um2 with it. One channel run costs about 100 s of CPU at tt, 115 s at ff_hot
+and 275 s at ss_cold, so CI runs the 49 nF case at ss_cold and the 17 nF case at tt, where the
+table above is highest.
+
+With the clamp in place, ``signoff sim track --corner tt`` gives 4.868 mV without mismatch
+(4.837 mV before) and 4.35 to 7.85 mV over its 30 samples (4.12 to 7.43 mV before). The fixed-seed
+draws are handed out in netlist order, so adding devices anywhere reshuffles the samples.
+
+Model in two simulators
+-----------------------
+
+``tclsh model/run.tcl harvest_tb`` and the same with ``--verilator`` (Verilator 5.046), commit
+277861a. Before the model was made independent of the order of processes, Verilator gave
+117.10 nJ and a gain of 2.13 against 176.92 nJ and 3.25 in Icarus. Now both simulators print the
+same figures to 10 digits: 178.00 nJ VM-SECE, 54.34 nJ VM-only and a gain of 3.276, with a
+residual of 7.80 mV at the comparator's default threshold and delay. burst_tb gives a gain of
+7.44 and record_tb 177.17 nJ in its last cycle and 21.25 uW, again the same in both.
+
+CPU (user) time, with the Verilator build on two jobs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Icarus build
+     - Icarus run
+     - Verilator build
+     - Verilator run
+   * - harvest_tb
+     - 0.02 s
+     - 0.65 s
+     - 13.5 s
+     - 0.06 s
+   * - burst_tb
+     - 0.01 s
+     - 22.6 s
+     - 13.8 s
+     - 1.6 s
+   * - record_tb
+     - 0.01 s
+     - 84.8 s
+     - 10.2 s
+     - 4.6 s
+
+Tracking from a set state
+-------------------------
+
+The tracking benches now start with ``uic`` from a set state of the supply and the bias, instead
+of an operating point that converged only through ngspice's transient fallback, and measure the
+cycle from a quarter period to five quarters. ``signoff sim track --corner tt --samples 0`` on the
+extracted NVC of commit 8b4b479: 4.872 mV from the set state over the second cycle, and 4.842 mV
+over the new window, with 8.8 and 6.8 s of ngspice time. Most of
+the 50 s of a ``signoff sim`` of this bench is the extraction of the NVC, which ``signoff run``
+makes once.
+
 CPU time of CI
 --------------
 

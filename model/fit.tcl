@@ -276,16 +276,19 @@ proc fit::sece {wave vdd} {
 }
 
 # ZERO COMPARATOR: taken as V_REC where the handover latch sets, and the delay from there to the
-# opening of TG1, so the model opens TG1 where the block does at this slope of V_REC.
+# opening of TG1, so the model opens TG1 where the block does at this slope of V_REC. The latch
+# drives TG1's gate down within a few ns, which the run's 10 ns steps may not resolve, so an
+# opening up to 20 ns before the latch in the interpolated waveform is taken as no delay.
 proc fit::zero {wave vdd} {
     set time [column $wave time]
     set half [expr {$vdd / 2.0}]
     set latch [crossing $time [column $wave v(xsece.handover)] $half rise]
     set open [crossing $time [column $wave v(xsece.tg1_g)] $half fall]
-    if {$open < $latch} {
+    if {$open < $latch - 20e-9} {
         error "TG1 opened before the handover latch set"
     }
-    return [dict create v_zero [value_at $time [column $wave v(vrec)] $latch] t_zero [expr {$open - $latch}]]
+    set delay [expr {max($open - $latch, 0.0)}]
+    return [dict create v_zero [value_at $time [column $wave v(vrec)] $latch] t_zero $delay]
 }
 
 # RUNS

@@ -124,7 +124,13 @@ test zero-threshold {V_REC is 0 V where the latch crosses half of V_CHIP at 2.5 
 test zero-delay {TG1 opens 0.55 us after the latch sets} {
     near [dict get [fit::zero [wave zero_known] 3.3] t_zero] 0.55e-6 1e-12
 } 1
-test zero-late {a latch that sets after TG1 has opened fails} {
+test zero-same-step {a latch and an opening within one 8 ns step read as no delay} {
+    near [dict get [fit::zero [wave zero_same_step] 3.3] t_zero] 0.0 1e-15
+} 1
+test zero-same-step-threshold {V_REC where the latch crosses half of V_CHIP in that step} {
+    near [dict get [fit::zero [wave zero_same_step] 3.3] v_zero] 0.0086 1e-6
+} 1
+test zero-late {a latch that sets 1 us after TG1 has opened fails} {
     catch {fit::zero [wave zero_late] 3.3}
 } 1
 test zero-missing {a waveform without the latch fails} {
