@@ -4,9 +4,10 @@ Design review
 The plan was reviewed from the specification and the architecture alone, by reading and hand
 calculation. Each row below is a failing case that the review showed, with the fix taken into the
 plan and the test or run that covers it. A second review of the plan added rows 10 to 13, and
-the review of the first cut of the channel added rows 14 to 21, and the first CI run on the
-drawn blocks row 22. The column "Test or run" names benches of ``signoff/hadsece.toml`` and runs
-in the Recorded runs. Where the covering run does not exist yet, the row says so.
+the review of the first cut of the channel added rows 14 to 21, the first CI run on the
+drawn blocks row 22, and the sequencer bench row 23. Runs of the released channel outside the
+rows' point, and the review of the plan that closes the ring on V_REC, added rows 24 to 33. The
+column "Test or run" names benches of ``signoff/hadsece.toml`` and runs in the Recorded runs. Where the covering run does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -189,4 +190,98 @@ in the Recorded runs. Where the covering run does not exist yet, the row says so
        the clock until then.
      - Sequencer bench (checks on the restart and the lowest beam pin after a reset in the
        ring), row logic_bench.
-
+   * - 24
+     - The ring ended after COUNT clocks whatever V_REC did, so the residual grew with V_STORE,
+       with the clock's error and with a Cp that COUNT was not set for: 72.9 mV at V_STORE 1.5 V
+       with a 4.04 MHz clock (74.8 mV at ss_cold), 60.4 mV with ss devices at 70 C and 3.0 V,
+       and 68.5 mV at 49 nF, 160 Hz, V_STORE 1.5 V with COUNT 65 and an exact clock.
+     - Blocks the specification's 60 mV away from the rows' point
+     - A zero comparator on V_REC, biased only while TG1 is commanded closed, sets a handover
+       latch that opens TG1 and N1 and closes N2 at once. The sequencer follows at the
+       synchronised ZERO, or at COUNT + 4 clocks where no zero comes.
+     - Rows ring_end_slow_clock, ring_end_low_store, ring_end_high_store, ring_end_small_beam,
+       ring_end_large_beam and ring_end_long_count at the corner where ``make ring-sweep``
+       found each worst, extraction_residual and extraction_residual_fast_clock at every corner.
+       The sweep is in the recorded runs, section End of the ring over the range.
+   * - 25
+     - COUNT 51 on a 17 nF beam rang V_REC to -0.47 V before the opening, and PA and PB to
+       -0.555 V and LX1 to -0.575 V.
+     - Degrades robustness (substrate injection beside nanoamp circuits)
+     - The handover latch ends the ring at the zero of V_REC whatever COUNT says.
+     - Rows ring_end_long_count, ring_end_long_count_pa, ring_end_long_count_pb and
+       ring_end_long_count_lx1 (floors of -0.1 V).
+   * - 26
+     - At ss_cold, 49 nF, 160 Hz and V_STORE 1.5 V, LX2 reached 2.75 V 1.7 us after TG1
+       opened, against V_STORE + 0.8 V, because P2's comparator was enabled only at the
+       handover and the clamp carried the current through its 80 ohm (312 nJ a cycle against
+       327 nJ at tt).
+     - Breaks the pin range of LX2
+     - P2's comparator and the clamp comparator are biased from the rise of TG1_ON, so they have
+       settled by the zero, and their outputs are gated by the latch.
+     - Row lx2_high_at_top_of_range at ss_cold, rows extract_lx2_high and lx2_high_at_handover
+       at every corner, and the LX2 figures of ``make ring-sweep``.
+   * - 27
+     - With VDIG or power-good lost in the ring the shifters opened every switch, so the coil
+       current had no path at LX1, which fell to -0.587 V for 4.8 us (9.3 nC), and to -0.656 V
+       in the SECE fault case at ss_cold, 49 nF, V_STORE 1.5 V.
+     - Degrades robustness (substrate injection)
+     - Without VDIG or power-good N1 and N2 close wherever V_CHIP drives their gates and TG1
+       and P2 open, so the current circulates in N1 and N2. N2 closes before TG1 opens.
+     - Rows vdig_loss_lx1_low, vdig_loss_lx2_low and the same with VDIG lost 3 us before the
+       zero (vdig_loss_late_*), and the VDIG and power-good loss cases of ``sece``. The case in
+       which the sequencer itself drops TG1_ON, N1_ON and N2_ON together inside the ring still
+       takes LX1 to -0.60 V and LX2 to -0.32 V at tt, and its rows sece_fault_lx1_low and
+       sece_fault_lx2_low are open.
+   * - 28
+     - With V_CHIP absent the unpowered NVC leaves only the low-side junctions, so the beam
+       swings PA or PB to twice Vp,oc (3.12 V at 1.6 V), which for a 3 V beam is more than the
+       5.5 V that the gate oxides are rated for.
+     - Breaks the gate rating at the top of the input range
+     - A shunt NMOS on each of PA and PB, whose gate charges from the pin through three long
+       diodes and is held at VSS by V_CHIP. A stack of diode-connected PMOS could not both hold
+       148 uA under 5.5 V at ss_cold and leak under 10 nA at 1.8 V at ff_hot.
+     - Rows unpowered_gate_stress (49 nF, 160 Hz, Vp,oc 3 V) and
+       unpowered_gate_stress_small_beam (17 nF). Without the clamp the bench read 4.79 to
+       5.23 V, and 5.89 V at Vp,oc 3.5 V.
+   * - 29
+     - A zero comparator that opens TG1 and N1 on its own while P2 and the clamp still follow
+       the sequencer leaves both off for the 0.5 to 0.75 us that ZERO takes through the
+       synchroniser, and the 9 mV step of V_REC when TG1 opens makes its output a short pulse.
+     - Breaks function and pin safety
+     - One handover latch drives TG1, N1, N2, P2's enable and the clamp's term and timer, and is
+       the ZERO of the sequencer. It clears when TG1_ON falls, or from the defaults.
+     - ``sece``, in which the sequencer follows three clocks after the latch, with LX1 and LX2
+       rows. The channel benches ``extract`` and ``vdigloss`` at every corner.
+   * - 30
+     - COUNT + 4 does not fit a 7-bit ring counter at COUNT 124 to 127, so the ring either wraps
+       to a ceiling of 1 to 3 clocks or never ends without ZERO.
+     - Breaks function at legal COUNT values
+     - The ring is counted in 8 bits.
+     - Sequencer bench with COUNT 123, 124 and 127, each with and without ZERO (row
+       logic_bench).
+   * - 31
+     - The new range, clock and pin cases at three corners would add 80 to 100 CPU minutes to a
+       CI run already at 28.5 minutes on 8 cores.
+     - Degrades the 30-minute aim
+     - Each new range case, and the range rows, run at the corner where a recorded three-corner
+       sweep found them worst. The whole matrix stays a make target.
+     - CPU time of the CI run, in the recorded runs, section CPU time of CI.
+   * - 32
+     - An energy audit cannot resolve a 20 nA injection from V_CHIP, because the resistive loss
+       between the pins and C_STORE is larger than 20 nA at 1.2 V for a cycle.
+     - Degrades margin of every energy row
+     - The audit is on charge. The charge into C_STORE must stay below the charge that the
+       beam delivers (source charge less what Cp keeps) plus 20 nA over the window.
+     - Rows charge_audit_p1 and charge_audit_vm at every corner, and at Vp,oc 3 V
+       (charge_audit_p1_large, charge_audit_vm_large).
+   * - 33
+     - Once N1 and N2 default to closed without VDIG, the rows vdig_loss_gates_off and
+       powerup_gates_off, which held every switch gate below 0.3 V, fail by construction, and
+       LX1 floors copied from LX2's -0.7 V would pass the very fault they guard.
+     - Two met rows would fail, and the LX1 fix would go unverified
+     - The two rows are replaced by powerup_switches_open and vdig_loss_switches_open (TG1 and
+       P2 at most 0.3 V above their sources) and powerup_parks_closed and
+       vdig_loss_parks_closed (N1 and N2 within 0.3 V of V_CHIP once power-good has risen), and
+       LX1 and LX2 have floors of -0.1 V wherever L_EXT carries current.
+     - ``powerup`` and ``vdigloss`` at every corner, and the LX rows of ``extract`` and
+       ``sece``.
