@@ -18,6 +18,7 @@ hadsece sece: SECE switches with bias, one extraction from Cp at V_STORE ended b
 .param t_fault={t_ring+(count-1)*clock}
 .param dig_loss=0
 .param pg_loss=0
+.param losses=1
 .param probe=0
 .param t_probe={t_ring+1u}
 .param t_probe_stop={t_probe+40u}
@@ -27,6 +28,7 @@ hadsece sece: SECE switches with bias, one extraction from Cp at V_STORE ended b
 .param t_window={fault ? t_fault : (dig_loss+pg_loss ? t_loss : t_zero-0.4u)}
 .param window={probe ? 0 : (fault ? 8u : (dig_loss ? 4.5u : 2u))}
 .csparam t_stop={t_stop}
+.csparam losses={losses}
 .csparam tmax={tmax}
 .csparam t_loss={t_loss}
 .csparam t_loss_stop={t_loss_stop}
@@ -236,6 +238,10 @@ echo "lx2_reset_peak_v = $&lx2_reset"
 echo "lx2_reset_min_v = $&lx2_reset_low"
 echo "lx1_reset_min_v = $&lx1_reset_low"
 
+* SUPPLY LOSSES
+* Skipped with losses=0, for the mismatch rows, which need only the extraction and the fault.
+if losses > 0.5
+
 * VDIG LOST 3 US BEFORE THE ZERO
 * The source of each NMOS switch is the lower of its two terminals.
 alterparam fault=0
@@ -388,6 +394,8 @@ let t_crossing = $ring_latch - (vrec_threshold - $ring_vrec) / $ring_slope
 let zero_delay_ns = ($ring_open - t_crossing) * 1e9
 echo "zero_threshold_mv = $&zero_threshold_mv"
 echo "zero_delay_ns = $&zero_delay_ns"
+
+end
 .endc
 
 .end

@@ -23,8 +23,9 @@ Features
   V_STORE 1.2 V over the corners, 3.24 times the VM-only energy
 - Active NVC that tracks the beam within 9.0 mV, untrimmed, and a regulated active diode
   with one turn-on a half cycle
-- SECE switches with a transfer efficiency of 0.85 or more, and an LX2 clamp for every
-  fault of the controls
+- SECE switches with a transfer efficiency of 0.85 or more, an LX2 clamp against overvoltage
+  for every fault of the controls, and a zero comparator that ends the ring at the zero of
+  V_REC whatever the clock and COUNT do
 - Quiescent current of 0.66 uA from V_CHIP at typical
 - A synthesised sequencer that asks for its 4 MHz clock only around an extraction
 - A real-number SystemVerilog model with the sequencer's RTL inside, fitted from block runs
@@ -74,7 +75,7 @@ Pins
      - Storage capacitor
    * - LX1, LX2
      - analog
-     - -0.7 V to V_STORE + 0.8 V
+     - -0.1 V to V_STORE + 0.8 V
      - External inductor
    * - VCHIP
      - supply
@@ -108,7 +109,8 @@ Pins
    * - COUNT[6:0]
      - in, VDIG
      - 1 to 127
-     - TG1/N1 on-time in clock cycles. 0 skips the extraction
+     - Nominal quarter period of the ring in clock cycles, and the length of the transfer. The
+       ring ends at the zero of V_REC, or after COUNT + 4 cycles. 0 skips the extraction
 
 Operating conditions
 --------------------
@@ -397,9 +399,14 @@ LX2 sits at V_STORE, and N1 parks LX2 once P2 has opened at zero current.
 Choosing COUNT
 --------------
 
-TG1 and N1 must ring Cp with L_EXT for a quarter period, so COUNT is the quarter period in clock
-cycles, rounded: COUNT = pi/2 sqrt(L_EXT Cp) f_CLK. One clock more or less moves the residual on
-Cp by about 35 mV at 1.2 V. The transfer lasts COUNT clocks as well, which is always long enough.
+A zero comparator on V_REC ends the ring. While TG1 is closed it watches V_REC, and when V_REC
+falls through about 10 mV (9 to 15 mV over the corners) a handover latch opens TG1 and N1 and
+closes N2 at once, whatever the clock has counted. The sequencer follows two to three clocks
+later. COUNT is therefore a ceiling rather than the ring's length: the sequencer ends a ring
+without a zero after COUNT + 4 clocks, and the transfer lasts COUNT clocks. Set COUNT to the
+quarter period, COUNT = pi/2 sqrt(L_EXT Cp) f_CLK, rounded. A COUNT that is too long costs
+nothing, and one that is more than four clocks too short ends the ring early and leaves charge
+on Cp.
 
 .. list-table::
    :header-rows: 1
@@ -428,9 +435,14 @@ Clock, reset and power-up
 
 - CLK must run within 50 us of the rise of CLK_REQ and stay within 1% of 4 MHz until CLK_REQ
   falls. It may run freely as well. Between extractions no edge is needed.
-- Until the bias block's power-good rises, and whenever VDIG is absent, every switch driver holds
-  TG1, N1, N2 and P2 open and P1 off, and the body diodes rectify passively. Power-good rises
-  within 2 ms of the end of a 1 ms or a 100 ms V_CHIP ramp.
+- Until the bias block's power-good rises, and whenever VDIG is absent, the switch drivers hold
+  TG1 and P2 open and N1 and N2 closed wherever V_CHIP can drive their gates, so any current in
+  L_EXT circulates in N1 and N2 and LX1 and LX2 stay within 0.1 V of VSS. With power-good high
+  and VDIG absent, HOLD_H stays low, so the NVC and P1 keep rectifying. Power-good rises within
+  2 ms of the end of a 1 ms or a 100 ms V_CHIP ramp.
+- Without V_CHIP, a shunt on each of PA and PB, whose gate charges from the pin, holds the beam
+  pins below 3.3 V for a 3 V beam, so that no gate oxide sees more than its 5.5 V rating
+  (bench ``unpowered``).
 - RST_N low opens TG1 and P2 and closes N1 and N2, so the inductor current always has a path.
   After RST_N the sequencer asks for the clock until it has sampled TRIG low, and starts no
   extraction before the next TRIG.
@@ -449,14 +461,18 @@ Sequencer timing
      - COUNT and SECE_EN are latched, N2 opens, HOLD rises (P1 off, NVC frozen)
    * - Next clock
      - TG1 closes with N1 closed, and Cp rings with L_EXT
-   * - COUNT clocks later
-     - TG1 and N1 open, N2 closes, and P2 passes the coil's current into C_STORE
+   * - V_REC falls through the zero comparator's threshold
+     - The handover latch opens TG1 and N1 and closes N2 at once, and P2 passes the coil's
+       current into C_STORE
+   * - Two to three clocks later, or COUNT + 4 clocks after TG1 closed
+     - The sequencer follows (TG1_ON and N1_ON fall, N2_ON rises) and the latch clears
    * - COUNT clocks later
      - N1 closes (it may close earlier, once P2 has opened), HOLD falls, CLK_REQ falls
 
 A change of COUNT or SECE_EN during an extraction takes effect at the next one. The sequencer
 meets 4 MHz with a 5% derate at the slow and fast standard-cell corners after place and route
-(47.7 ns of setup and 0.209 ns of hold slack, no route violation).
+(47.7 ns of setup and 0.193 ns of hold slack, no route violation, ``tclsh flow/run.tcl`` on
+commit 1a89fee).
 
 Model
 -----

@@ -338,6 +338,44 @@ Flow setup failure on CLK_REQ
    100 ns bound of an asynchronous input. TRIG and VM come from the detector on this die, so they
    now have no outside delay. Setup slack is 47.7 ns.
 
+TG1's gate rose to 0.9 V during the V_CHIP ramp
+   The handover logic delays the fall of TG1's command on a node that a weak PMOS pulls up and a
+   capacitor to VSS holds. With VDIG absent during a 1 ms V_CHIP ramp that node started at 0 V,
+   so the delayed command read "TG1 closed" until the PMOS could conduct, and TG1's gate followed
+   V_CHIP to 0.66 to 0.88 V at tt, against the 0.3 V of powerup_switches_open. The capacitor now
+   hangs from V_CHIP, as the clamp's arming node already did, and the gate stays at 0.027 V.
+
+LX1 below VSS when a fault opened TG1
+   With VDIG or power-good lost in the ring, the shifters opened every switch, so the coil
+   current had no path at LX1, which fell to -0.59 V for 4.8 us (-0.66 V at ss_cold, 49 nF,
+   V_STORE 1.5 V). N1 and N2 now default to closed and TG1 and P2 to open, and TG1 opens only
+   once N2's gate is high, so LX1 stays within 40 mV of VSS at every corner. The case in which
+   the sequencer itself drops all three commands inside the ring is not covered: N2 obeys its
+   open command, and LX1 still falls to -0.60 V (rows sece_fault_lx1_low and
+   sece_fault_lx2_low, open).
+
+Beam pins over the gate rating without V_CHIP
+   Without V_CHIP only the leakage of the 5 mm NVC switches held PA and PB, whose gates float up
+   to about 0.4 V, so a 3 V beam swung a pin to 4.8 to 5.2 V after an extraction (5.9 V at
+   Vp,oc 3.5 V, ff_hot), against the 5.5 V rating of the gate oxides. A stack of four
+   diode-connected PMOS could not hold 148 uA under 5.5 V at ss_cold (4.7 V already at W=100)
+   and leak under 10 nA at 1.8 V at ff_hot (22 nA). Each pin now has an NMOS shunt whose gate
+   charges from the pin through three long diodes, held off by V_CHIP. The stress is 3.3 V or
+   less.
+
+Unpowered window read the powered supply
+   The first window of the unpowered bench opened at the start of the V_CHIP fall and took the
+   still-powered V_CHIP itself as a gate voltage (3.28 V at tt). It now opens once V_CHIP is
+   below 0.1 V. A first version that dropped V_CHIP in mid-conduction reached only 3.45 V,
+   because the beam then swung from minus V_STORE, so the loss now comes just after an
+   extraction, when Cp is empty.
+
+Fit of the zero comparator within one time step
+   The latch drives TG1's gate down within about 1 ns, and the fit's SECE run, at 10 ns steps,
+   took one 8 ns step across both, so the interpolated opening read 0.1 ns before the latch and
+   the fit stopped. A 1 ns step resolves the order but costs the fit 2 min 45 s of CPU a
+   corner, so an opening less than 20 ns before the latch is now read as no delay.
+
 Model
 -----
 

@@ -117,11 +117,10 @@ Range sweep
 -----------
 
 ``make range-sweep``: bench ``range`` (VM-SECE from Cp = 0 over one cycle, Vp,oc 1.6 V) at the
-ends of the stated ranges, nominal devices, extracted NVC and diode, commit 50d4e38. The figure
-is the energy per cycle over the ideal 2 Cp V (2 Vp,oc - V) + Cp V^2; the rows range_small_beam
-and range_large_beam hold it at 0.7 or more. V_STORE never fell below its start in any run, the
-highest V_REC (at the turn-on of P1) stayed within 77 mV of V_STORE, inside the pin range of
-100 mV, and LX2 stayed between -24 mV and 1.70 V.
+ends of the stated ranges, nominal devices, extracted NVC and diode, commit 78d0b99, where the
+handover latch ends the ring. The figure is the energy per cycle over the ideal
+2 Cp V (2 Vp,oc - V) + Cp V^2; the rows range_small_beam and range_large_beam hold it at 0.7 or
+more. V_STORE was within 0.01 mV of its start at the start of every window.
 
 .. list-table::
    :header-rows: 1
@@ -131,42 +130,44 @@ highest V_REC (at the turn-on of P1) stayed within 77 mV of V_STORE, inside the 
      - ss_cold
      - ff_hot
    * - 17 nF, 160 Hz, count 38
-     - 99.99 nJ, 0.943
-     - 98.86 nJ, 0.932
-     - 99.01 nJ, 0.933
+     - 101.34 nJ, 0.955
+     - 101.11 nJ, 0.953
+     - 100.22 nJ, 0.945
    * - 17 nF, 90 Hz, count 38
-     - 99.90 nJ, 0.942
-     - 98.72 nJ, 0.931
-     - 98.31 nJ, 0.927
+     - 101.18 nJ, 0.954
+     - 100.84 nJ, 0.951
+     - 99.39 nJ, 0.937
    * - 49 nF, 160 Hz, count 65
-     - 286.67 nJ, 0.938
-     - 285.20 nJ, 0.933
-     - 285.64 nJ, 0.934
+     - 290.08 nJ, 0.949
+     - 289.04 nJ, 0.945
+     - 288.85 nJ, 0.945
    * - 49 nF, 90 Hz, count 65
-     - 286.84 nJ, 0.938
-     - 285.40 nJ, 0.933
-     - 285.12 nJ, 0.932
+     - 290.31 nJ, 0.949
+     - 289.36 nJ, 0.946
+     - 288.38 nJ, 0.943
    * - 17 nF, 160 Hz, count 38, V_STORE 0.8 V
-     - 73.83 nJ, 0.969
-     - 73.61 nJ, 0.967
-     - 73.31 nJ, 0.963
+     - 74.42 nJ, 0.977
+     - 74.28 nJ, 0.975
+     - 73.82 nJ, 0.969
    * - 49 nF, 90 Hz, count 65, V_STORE 0.8 V
-     - 213.25 nJ, 0.971
-     - 212.86 nJ, 0.970
-     - 212.21 nJ, 0.967
+     - 214.65 nJ, 0.978
+     - 214.35 nJ, 0.976
+     - 213.56 nJ, 0.973
    * - 17 nF, 160 Hz, count 38, V_STORE 1.5 V
-     - 114.73 nJ, 0.918
-     - 112.38 nJ, 0.899
-     - 113.35 nJ, 0.907
+     - 116.95 nJ, 0.936
+     - 115.94 nJ, 0.928
+     - 115.40 nJ, 0.924
    * - 49 nF, 90 Hz, count 65, V_STORE 1.5 V
-     - 327.29 nJ, 0.909
-     - 312.05 nJ, 0.866
-     - 325.49 nJ, 0.904
+     - 333.30 nJ, 0.925
+     - 328.64 nJ, 0.913
+     - 331.08 nJ, 0.919
 
 The V_STORE cases ran at both beams of the rows range_small_beam and range_large_beam, because
-``--at vstore0`` adds to each row's own point. An earlier version of this table showed only the
-17 nF runs, under a wrong label of 30 nF and 120 Hz. The lowest fraction of the sweep is 0.866,
-at ss_cold with 49 nF and V_STORE 1.5 V.
+``--at vstore0`` adds to each row's own point. At the rows' own points the fraction is lowest at
+ff_hot (0.945 at 17 nF and 160 Hz, 0.943 at 49 nF and 90 Hz), so CI runs both rows there. The
+lowest fraction of the sweep is 0.913, at ss_cold with 49 nF and V_STORE 1.5 V. The same sweep on
+commit 50d4e38, before the handover latch, gave 0.927 to 0.943 at the rows' points and 0.866 at
+ss_cold, 49 nF, V_STORE 1.5 V.
 
 Tracking, 300 samples
 ---------------------
@@ -397,6 +398,68 @@ bf0d0c8. V_STORE at the start of every window was within 0.008 mV of its value.
 The rows of the harvest bench miss at the points away from V_STORE 1.2 V and Vp,oc 1.6 V, as
 they must, because their limits hold at that point only. In the extraction of bench wave the
 ring lasts 12.75 us and the transfer to the park 12.75 us.
+
+End of the ring over the range
+------------------------------
+
+``make ring-sweep``: the extraction bench (first extraction from rest, Vp,oc 1.6 V, 120 Hz unless
+named) through bench/ring.toml, every case at every corner, extracted NVC and diode, commit
+78d0b99, where the handover latch of the SECE block ends the ring. Each cell gives |V_REC| 1 us
+after TG1 opens, the lowest LX1 and the lowest of PA and PB from the closing of TG1 to 20 us after
+the park, and the highest LX2 above V_STORE over the same window. V_STORE was within 0.008 mV of
+its start value in every run, and LX2 never went below -24 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - count 51
+     - 6.4 mV, -31 / -38 mV, 0.23 V
+     - 2.1 mV, -27 / -37 mV, 0.43 V
+     - 13.4 mV, -33 / -6 mV, 0.15 V
+   * - CLK 4.04 MHz
+     - 5.3 mV, -25 / -38 mV, 0.26 V
+     - 1.1 mV, -27 / -37 mV, 0.43 V
+     - 11.8 mV, -41 / -42 mV, 0.14 V
+   * - CLK 3.96 MHz
+     - 7.5 mV, -25 / -38 mV, 0.27 V
+     - 1.3 mV, -29 / -37 mV, 0.48 V
+     - 12.7 mV, -26 / -42 mV, 0.14 V
+   * - V_STORE 0.8 V
+     - 7.3 mV, -25 / -25 mV, 0.17 V
+     - 2.6 mV, -25 / -25 mV, 0.31 V
+     - 11.2 mV, -48 / -30 mV, 0.12 V
+   * - V_STORE 1.5 V
+     - 5.7 mV, -39 / -47 mV, 0.23 V
+     - 1.2 mV, -30 / -42 mV, 0.51 V
+     - 14.2 mV, -50 / -29 mV, 0.16 V
+   * - 17 nF, count 38
+     - 2.3 mV, -25 / -38 mV, 0.24 V
+     - 2.7 mV, -25 / -37 mV, 0.39 V
+     - 9.1 mV, -39 / -42 mV, 0.14 V
+   * - 49 nF, count 65
+     - 10.9 mV, -25 / -39 mV, 0.23 V
+     - 8.7 mV, -25 / -37 mV, 0.46 V
+     - 15.4 mV, -27 / -42 mV, 0.20 V
+   * - 17 nF, count 51
+     - 0.8 mV, -24 / -38 mV, 0.25 V
+     - 1.6 mV, -27 / -38 mV, 0.39 V
+     - 8.5 mV, -41 / -42 mV, 0.09 V
+   * - 49 nF, 160 Hz, count 65, V_STORE 1.5 V
+     - 12.6 mV, -25 / -47 mV, 0.29 V
+     - 9.5 mV, -28 / -42 mV, 0.58 V
+     - 15.8 mV, -51 / -50 mV, 0.18 V
+
+Every residual is within 16 mV, against the specification's 60 mV and the aim of 30 mV, and the
+highest are at ff_hot in every case, where the zero comparator trips highest above VSS (14.8 mV
+against 9.1 mV at ss_cold on the block bench). The same cases before the latch (release of
+commit b971da4, ``signoff sim extract --corner tt``) read 40.6 mV at count 51, 58.5 mV with CLK
+4.04 MHz, and 466 mV with count 51 on 17 nF, where V_REC went to -0.51 V at the opening and LX1 to
+-0.57 V. CI runs each case at ff_hot, and the LX2 case at 49 nF, 160 Hz and V_STORE 1.5 V at
+ss_cold.
 
 Pins without V_CHIP
 -------------------
