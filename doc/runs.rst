@@ -120,7 +120,7 @@ Range sweep
 ends of the stated ranges, nominal devices, extracted NVC and diode, commit 78d0b99, where the
 handover latch ends the ring. The figure is the energy per cycle over the ideal
 2 Cp V (2 Vp,oc - V) + Cp V^2; the rows range_small_beam and range_large_beam hold it at 0.7 or
-more. V_STORE was within 0.01 mV of its start at the start of every window.
+more. V_STORE was within 0.02 mV of its start at the start of every window.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ End of the ring over the range
 named) through bench/ring.toml, every case at every corner, extracted NVC and diode, commit
 78d0b99, where the handover latch of the SECE block ends the ring. Each cell gives |V_REC| 1 us
 after TG1 opens, the lowest LX1 and the lowest of PA and PB from the closing of TG1 to 20 us after
-the park, and the highest LX2 above V_STORE over the same window. V_STORE was within 0.008 mV of
+the park, and the highest LX2 above V_STORE over the same window. V_STORE was within 0.02 mV of
 its start value in every run, and LX2 never went below -24 mV.
 
 .. list-table::
