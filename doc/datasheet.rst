@@ -487,6 +487,10 @@ channel: it is within 1.23 to 1.94% of the transistors over the three corners, a
 (``tclsh model/run.tcl burst_tb``). On a 1.6 V, 120 Hz burst decaying with 50 ms, VM-SECE
 harvests 7.41 to 7.49 times the energy of VM-only.
 
+The model carries the zero comparator and its handover latch as a threshold on V_REC and a delay
+(v_zero and t_zero), fitted from the SECE block run. It runs alike in Icarus and in Verilator 5:
+``tclsh model/run.tcl --verilator harvest_tb`` gives the same figures to 10 digits.
+
 The model has no supply pins, no power-good or VDIG loss, no body-diode clamps, no LX2 clamp and
 no reverse current in P1, so it serves energy and sequencing, not faults.
 
@@ -498,6 +502,11 @@ Not verified
   so the resistance of their wiring is estimated from the drawing and not simulated.
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient.
 - ESD, latch-up of the whole channel, packaging and ageing.
+- The sequencer dropping TG1_ON, N1_ON and N2_ON together inside a ring, with VDIG and
+  power-good present, takes LX1 to -0.60 V and LX2 to -0.32 V at tt (bench ``sece``), because N2
+  obeys its open command. No state of the sequencer drives all three low, but a sag of VDIG that
+  the output cells follow and the VDIG-present detector (about 0.7 V) does not see could. The
+  rows that hold LX1 and LX2 above -0.1 V in that case are open.
 - Mismatch is run with fixed seeds on the rows that name samples (30 tracking samples a corner,
   10 for the detector and P1, 3 to 5 for the switches), and 300 tracking samples at typical on
   the schematic.

@@ -5,7 +5,8 @@ monitor, in SKY130. An active negative-voltage converter (NVC) rectifies the thi
 onto V_REC, and the active diode P1 charges the storage capacitor C_STORE while V_REC is above
 V_STORE (voltage mode, VM). With SECE enabled, the channel then extracts the charge left on the
 beam capacitance Cp at each current zero, or at the V_REC peak where V_STORE is never reached, by
-ringing it through an off-chip 2.2 mH inductor into C_STORE. Every half cycle then starts from zero
+ringing it through an off-chip 2.2 mH inductor into C_STORE. A zero comparator on V_REC ends each
+ring at the zero of V_REC, whatever the clock and COUNT do. Every half cycle then starts from zero
 instead of from minus V_STORE. The technique is the reconfigurable VM/SECE scheme of
 "Multi-Beam Shared-Inductor Reconfigurable Voltage/SECE-Mode Piezoelectric Energy Harvesting of
 Multi-Axial Human Motion" (ISSCC, paper 27.4), here for one beam.
@@ -23,7 +24,8 @@ Multi-Axial Human Motion" (ISSCC, paper 27.4), here for one beam.
                              |                                        CLK, CLK_REQ, RST_N,
                              |                                        SECE_EN, COUNT[6:0]
                   HOLD_H <---+--- hadsece_sece <--- TG1_ON, N1_ON, N2_ON, HOLD
-                  (NVC, P1)       TG1, N1, N2, P2, shifters, LX2 clamp
+                  (NVC, P1)       TG1, N1, N2, P2, ---> ZERO (handover latch)
+                                  zero comparator, shifters, LX2 clamp
                                    |          |
                                   LX1 -L_EXT- LX2
 ```
@@ -92,7 +94,7 @@ device generators (`make layout`) and pass DRC and LVS in their own configuratio
 | PA, PB | analog | -0.3 to V_STORE + 0.3 V | Beam terminals |
 | VREC | analog out | 0 to V_STORE + 0.1 V | Rectified beam voltage, brought out for test |
 | VSTORE | analog | 0.8 to 1.5 V | Storage capacitor, 10 uF |
-| LX1, LX2 | analog | -0.7 to V_STORE + 0.8 V | External inductor, 2.2 mH |
+| LX1, LX2 | analog | -0.1 to V_STORE + 0.8 V | External inductor, 2.2 mH |
 | VCHIP | supply | 3.0 to 3.6 V | Analog supply |
 | VDIG | supply | 1.62 to 1.98 V | Logic supply of the sequencer and its cells |
 | VSS | ground | 0 V | |
@@ -100,12 +102,12 @@ device generators (`make layout`) and pass DRC and LVS in their own configuratio
 | CLK_REQ | out, VDIG | | Asks the SoC for CLK from TRIG to the end of the extraction, and after RST_N until TRIG is sampled low |
 | RST_N | in, VDIG | | Asynchronous reset. TG1 and P2 open, N1 and N2 closed |
 | SECE_EN | in, VDIG | | 1 selects VM-SECE, 0 selects VM-only |
-| COUNT[6:0] | in, VDIG | 1 to 127 | TG1/N1 on-time in clock cycles, 51 for Cp = 30 nF |
+| COUNT[6:0] | in, VDIG | 1 to 127 | Nominal quarter period of the ring in clock cycles (51 for Cp = 30 nF) and the length of the transfer. The ring ends at the zero of V_REC, or after COUNT + 4 cycles |
 
 ## Use
 
 The channel needs a Linux machine with ngspice 45 (with XSPICE d_cosim and its Icarus Verilog
-library ivlng), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts under
+library ivlng), Icarus Verilog, Verilator 5 (the model's second simulator), Magic, Netgen, KLayout, OpenROAD with its flow scripts under
 `FLOW_HOME`, Yosys and OpenSTA, Tcl, make, ImageMagick for the layout pictures, the SKY130A PDK
 under `PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
@@ -121,9 +123,10 @@ The tests (the measurement and netlist scripts, then `signoff run` on every conf
 
     make test
 
-`.ci/run` installs make and Tcl where they are missing, checks for the machine's tools and runs
-`make test`. Runs that CI does not repeat are make targets, recorded in `doc/runs.rst`:
-`make harvest-mismatch`, `make crossings`, `make range-sweep`, `make track-mismatch` and
+`.ci/run` installs make, Tcl and Verilator where they are missing, checks for the machine's tools
+and runs `make test`. Runs that CI does not repeat are make targets, recorded in `doc/runs.rst`:
+`make harvest-mismatch`, `make crossings`, `make range-sweep`, `make ring-sweep` (the end of the
+ring over the stated ranges at every corner), `make track-mismatch` and
 `make datasheet` (the datasheet's curves, which also need gnuplot). `make flow` takes the
 sequencer through the stock OpenROAD flow alone.
 
@@ -131,10 +134,12 @@ sequencer through the stock OpenROAD flow alone.
 
 `model/hadsece_model.sv` is a real-number SystemVerilog model of the channel around the
 sequencer's RTL, for the SoC's simulations and for records too long for the transistors (shock
-bursts, seconds of beam). `tclsh model/run.tcl harvest_tb` runs one harvest cycle in Icarus
-(`burst_tb` the 50 ms burst, `record_tb` a long record), and any parameter can be set as a
-plusarg (`+r_ring=6`). The bench `model` fits the parameters at a corner from short block runs
-and compares the model with the transistors. The datasheet is `doc/datasheet.rst`.
+bursts, seconds of beam). `tclsh model/run.tcl harvest_tb` runs one harvest cycle in Icarus, and
+`tclsh model/run.tcl --verilator harvest_tb` the same in Verilator (`burst_tb` the 50 ms burst,
+`record_tb` a long record), and any parameter can be set as a plusarg (`+r_ring=6`). The model
+gives the same figures in both simulators, and the tests require them to agree within 0.1%. The
+bench `model` fits the parameters at a corner from short block runs and compares the model with
+the transistors. The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the project
 
