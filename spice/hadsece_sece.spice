@@ -214,7 +214,6 @@ XLQB ZSET HANDOVER HANDOVERB VCHIP VSS hadsece_sece_nor wp=4 wn=1
 * Two stages on VDIG, so that ZERO reads low when V_CHIP is absent.
 XZD1 HANDOVER ZEROB VDIG VSS hadsece_sece_inv wp=2 wn=1
 XZD2 ZEROB ZERO VDIG VSS hadsece_sece_inv wp=4 wn=2
-XZK ZERO OKB_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ZERO low while VDIG is absent, where both stages float
 
 * SWITCH COMMANDS
 * The latch overrides the sequencer: TG1 and N1 open, N2 closes. Without OK, N1 and N2
