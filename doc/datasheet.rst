@@ -19,8 +19,8 @@ Human Motion" (ISSCC, paper 27.4), for one beam.
 Features
 --------
 
-- VM-SECE energy of 175 nJ or more a cycle from a 30 nF, 1.6 V, 120 Hz beam at
-  V_STORE 1.2 V over the corners, 3.24 times the VM-only energy
+- VM-SECE energy of 176.9 nJ or more a cycle from a 30 nF, 1.6 V, 120 Hz beam at
+  V_STORE 1.2 V over the corners, 3.28 times the VM-only energy
 - Active NVC that tracks the beam within 9.0 mV, untrimmed, and a regulated active diode
   with one turn-on a half cycle
 - SECE switches with a transfer efficiency of 0.85 or more, an LX2 clamp against overvoltage
@@ -174,11 +174,11 @@ Electrical characteristics
 
 Min and max are over the three corners (tt at 3.3 V and 27 C, ss_cold at 3.0 V and 0 C, ff_hot at
 3.6 V and 70 C) and over the mismatch samples where the conditions name them, and typ is tt with
-nominal devices. Every figure is from ``signoff run signoff/hadsece.toml`` on commit 1de9cc1. The
-last column says what made it: E is the channel or block with the NVC and the active diode
-extracted from their layouts (capacitance only) and the other blocks on their schematics, S is a
-block bench on schematics alone, M is the real-number model, and R is the sequencer's routed
-netlist.
+nominal devices. Every figure is from ``.ci/run`` (``signoff run signoff/hadsece.toml``) on a clean
+clone of commit 3650053. The last column says what made it: E is the channel or block with the
+NVC and the active diode extracted from their layouts (capacitance only) and the other blocks on
+their schematics, S is a block bench on schematics alone, M is the real-number model, and R is the
+sequencer's routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -192,43 +192,43 @@ netlist.
      - From
    * - VM-only energy per cycle
      - 120 Hz, Cp 30 nF, Vp,oc 1.6 V, V_STORE 1.2 V
-     - 53.91
-     - 54.25
+     - 53.88
+     - 54.23
      -
      - nJ
      - E
    * - VM-SECE energy per cycle
-     - as above, COUNT 51 (3 mismatch samples at ss_cold: 175.5 to 176.0)
-     - 175.4
-     - 176.8
+     - as above, COUNT 51 (3 mismatch samples at ss_cold: 177.8 to 178.0)
+     - 176.9
+     - 178.4
      -
      - nJ
      - E
    * - VM-SECE over VM-only
      - as above
-     - 3.243
-     - 3.259
+     - 3.281
+     - 3.291
      -
      -
      - E
    * - VM-SECE energy over the ideal
-     - 17 nF at 160 Hz, 49 nF at 90 Hz, COUNT 38 and 65
-     - 0.932
-     - 0.943, 0.938
+     - 17 nF at 160 Hz, 49 nF at 90 Hz, COUNT 38 and 65, ff_hot (the lowest corner of the range sweep)
+     - 0.943
+     -
      -
      -
      - E
    * - Tracking error, abs(V_REC - abs(V_PA - V_PB))
      - 100 mV peak at 120 Hz through 1 kohm, 17 nF, 100 kohm load, 30 mismatch samples a corner
      -
-     - 4.1 to 7.4
-     - 9.0
+     - 4.4 to 7.9
+     - 9.4
      - mV
      - E
    * - Tracking error at 50 mV peak
      - as above, nominal devices
      -
-     - 3.7
+     - 3.6
      - 4.5
      - mV
      - E
@@ -260,37 +260,65 @@ netlist.
      - 6.4
      - pC
      - E
-   * - V_REC 1 us after TG1 and N1 open
+   * - V_REC 1 us after TG1 opens
      - COUNT 51, CLK 4.00 MHz
      -
-     - 40.6
-     - 40.6
+     - 6.4
+     - 13.4
      - mV
      - E
    * - The same with CLK 1% fast
      - CLK 4.04 MHz
      -
-     - 58.5
-     - 58.7
+     - 5.3
+     - 11.8
      - mV
+     - E
+   * - The same over the range
+     - CLK 3.96 MHz, V_STORE 0.8 and 1.5 V, 17 nF with COUNT 38 and 51, 49 nF with COUNT 65, ff_hot (the highest corner of the ring sweep)
+     -
+     -
+     - 15.4
+     - mV
+     - E
+   * - Lowest LX1 over an extraction
+     - normal operation, to 20 us after the park
+     - -33
+     - -31
+     -
+     - mV
+     - E
+   * - Lowest LX1 with VDIG lost in the ring
+     - VDIG lost 5 us into the ring or 3 us before the zero
+     - -16
+     - -11
+     -
+     - mV
+     - E
+   * - Highest LX2 above V_STORE over an extraction
+     - COUNT 51, and 49 nF, 160 Hz, V_STORE 1.5 V at ss_cold
+     -
+     - 0.23
+     - 0.58
+     - V
      - E
    * - Transfer efficiency of the SECE switches
      - 5 mismatch samples a corner
-     - 0.853
-     - 0.883
+     - 0.869
+     - 0.893
      -
      -
      - S
    * - Highest LX2 with every control low in the ring
      - 4.2 mA in L_EXT, 5 mismatch samples a corner
      -
-     - 1.58
-     - 1.74
+     - 1.57
+     - 1.83
      - V
      - S
    * - Lowest LX2 from the opening to the park
      -
-     - -18
+     - -6
      - -2
      -
      - mV
@@ -298,8 +326,8 @@ netlist.
    * - Shifter on and off delay difference
      -
      -
-     - 0.40
-     - 0.63
+     - 0.51
+     - 0.54
      - ns
      - S
    * - TRIG after the beam current zero
@@ -316,17 +344,38 @@ netlist.
      - 107.4 / 121.9
      - us
      - S
-   * - Highest switch gate above its source
+   * - Highest TG1 or P2 gate above its source
      - VDIG lost in the ring, or absent at power-up
      -
-     - 0.063, 0.039
-     - 0.115
+     - 0.007, 0.027
+     - 0.042
      - V
+     - E
+   * - Largest drop of the N1 and N2 gates below V_CHIP
+     - as above, once power-good has risen
+     -
+     -
+     - 0.05
+     - mV
+     - E
+   * - Largest gate-oxide voltage without V_CHIP
+     - Vp,oc 3 V, 49 nF at ss_cold and 17 nF at tt, 160 Hz
+     -
+     -
+     - 3.29
+     - V
+     - E
+   * - Charge into C_STORE over the beam's charge plus 20 nA
+     - half cycle into C_STORE and VM-only channel cycle, Vp,oc 1.6 and 3 V
+     -
+     -
+     - 0.9984
+     -
      - E
    * - Quiescent current from V_CHIP
      - beam idle, clock stopped, tt only
      -
-     - 0.663
+     - 0.664
      -
      - uA
      - E
@@ -347,24 +396,25 @@ netlist.
    * - Model against transistors
      - VM-SECE energy per cycle, parameters fitted at the corner
      -
-     - 1.23
-     - 1.94
+     - 0.94
+     - 1.71
      - %
      - M
    * - VM-SECE over VM-only on a burst
      - 1.6 V, 120 Hz, decaying with 50 ms
-     - 7.41
-     - 7.47
+     - 7.65
+     - 7.67
      -
      -
      - M
    * - Setup and hold slack of the sequencer
      - routed, slow and fast corners, 5% derate, 4 MHz
-     - 47.7, 0.209
+     - 47.7, 0.193
      -
      -
      - ns
      - R
+
 
 Curves
 ------
@@ -482,10 +532,11 @@ model/hadsece_model.sv is a real-number model of the whole channel with the pins
 own RTL. Its parameters are listed in one table at the top of the file, each settable by a
 plusarg of its own name, with defaults from the schematic at typical. The bench ``model`` fits
 them at a corner from short block runs and compares the model with a transistor run of the
-channel: it is within 1.23 to 1.94% of the transistors over the three corners, against the 10% of the row model_agreement. A harvest cycle costs about 1 s of CPU in the model against about
+channel: it is within 0.94 to 1.71% of the transistors over the three corners (CI run of commit
+3650053), against the 10% of the row model_agreement. A harvest cycle costs about 1 s of CPU in the model against about
 5 minutes in the transistors, so the model carries long records and shock bursts
 (``tclsh model/run.tcl burst_tb``). On a 1.6 V, 120 Hz burst decaying with 50 ms, VM-SECE
-harvests 7.41 to 7.49 times the energy of VM-only.
+harvests 7.65 to 7.67 times the energy of VM-only.
 
 The model carries the zero comparator and its handover latch as a threshold on V_REC and a delay
 (v_zero and t_zero), fitted from the SECE block run. It runs alike in Icarus and in Verilator 5:

@@ -354,6 +354,16 @@ LX1 below VSS when a fault opened TG1
    open command, and LX1 still falls to -0.60 V (rows sece_fault_lx1_low and
    sece_fault_lx2_low, open).
 
+ZERO floats between two unpowered stages
+   The latch reaches the sequencer through two inverters on VDIG, and the sequencer's input cell
+   is on VDIG too, so with VDIG lost the net ZERO is held by nothing but leakage. ngspice then
+   steps every 16 ns for the whole 300 us of the loss, and the vdigloss bench at tt took about
+   15 minutes against 4 at the other corners (3151 time points in the 50 us after the loss,
+   against 671 with the net held). An NMOS from V_CHIP's defaults that holds ZERO low while VDIG
+   is absent was tried (commit 7193328). With it the operating point of the fit's SECE run failed
+   its gmin stepping at ff_hot, dropped the .ic on Cp and C_STORE, and the fit stopped, so it was
+   taken back. The fit now checks V_STORE at the start of that run. The net is still open.
+
 Beam pins over the gate rating without V_CHIP
    Without V_CHIP only the leakage of the 5 mm NVC switches held PA and PB, whose gates float up
    to about 0.4 V, so a 3 V beam swung a pin to 4.8 to 5.2 V after an extraction (5.9 V at

@@ -202,7 +202,8 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs in the R
      - Rows ring_end_slow_clock, ring_end_low_store, ring_end_high_store, ring_end_small_beam,
        ring_end_large_beam and ring_end_long_count at the corner where ``make ring-sweep``
        found each worst, extraction_residual and extraction_residual_fast_clock at every corner.
-       The sweep is in the recorded runs, section End of the ring over the range.
+       The sweep is in the recorded runs, section End of the ring over the range. The slow
+       devices at 70 C and 3.0 V, where the open-loop ring read 60.4 mV, were not run again.
    * - 25
      - COUNT 51 on a 17 nF beam rang V_REC to -0.47 V before the opening, and PA and PB to
        -0.555 V and LX1 to -0.575 V.

@@ -461,6 +461,12 @@ commit b971da4, ``signoff sim extract --corner tt``) read 40.6 mV at count 51, 5
 -0.57 V. CI runs each case at ff_hot, and the LX2 case at 49 nF, 160 Hz and V_STORE 1.5 V at
 ss_cold.
 
+Of the charge that L_EXT carries from the opening to the park, 14.65 of 17.38 nC reached C_STORE
+at tt with count 51 (``transfer_store_nc`` and ``transfer_inductor_nc`` of the same run), so
+2.7 nC, about 6.6 nJ a cycle at 1.2 V, still goes to VSS at the handover, against 3.2 of 17.7 nC
+before the latch (14.51 of 17.74 nC in the run of commit b971da4). Most of it flows through N1
+while its gate falls in two steps and LX2 rises to V_STORE.
+
 Pins without V_CHIP
 -------------------
 
@@ -603,6 +609,20 @@ diode costs about: harvest 6 to 7 min, extract 2.4 min per clock, peak 6.7 min, 
 track 50 s, p1 33 s, pkd 18 s, sece 20 s, startup 5 s, p1loop 1.5 s (user time of single
 ``signoff sim`` runs, with other runs beside them). On the extracted NVC a track run costs three
 times its schematic run, because of the drawn wiring capacitance.
+
+A whole ``.ci/run`` on a clean clone of commit 3650053, where the handover latch ends the ring
+and the new range, pin and audit rows run, took 33.4 minutes (2003 s) on 8 cores: 10 passed,
+0 failed, nvc and diode SIGNOFF PASS, and the channel SIGNOFF OPEN with 107 of 109 spec items
+passed (1839 s) and the planted faults caught (101 s). The two open items are the rows of the
+pending list. One to three simulations of the SECE block from another worker ran beside it. The
+last run to end was ``vdigloss`` at tt, which took about 15 minutes against about 4 at the other
+corners, because the net ZERO floated while VDIG was absent (see the design notes).
+
+The same on commit ae7de95, with a keeper on ZERO, took 27.6 minutes (1656 s) and failed: the
+operating point of the fit's SECE run failed its gmin stepping at ff_hot and dropped the .ic on
+Cp and C_STORE, so the benches ``model`` and ``burst`` stopped there. The keeper was taken back,
+so the channel's netlists are again those of commit 3650053, and the CI time stays over its aim
+of 30 minutes on the pending list.
 
 The table below is the CPU time of the first cut, on the schematic.
 

@@ -377,6 +377,10 @@ proc fit::run {stimulus} {
 
     simulate $decks/sece.spice $dir $stimulus
     set wave [read_waveform [file join $dir sece.txt]]
+    set start [lindex [column $wave v(vstore)] 0]
+    if {abs($start - [dict get $stimulus vstore0]) > 0.01} {
+        error "V_STORE starts at $start V in the SECE run, so its initial state was lost"
+    }
     set fit [dict merge $fit [sece $wave $vdd] [zero $wave $vdd]]
 
     set log [simulate $decks/quiescent.spice $dir $stimulus]

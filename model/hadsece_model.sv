@@ -63,7 +63,8 @@ module hadsece_model #(
   // - r_transfer from the transfer efficiency of 0.883, and t_p2_off from P2's gate falling
   //   0.49 us after the inductor current zero (sece bench)
   // - v_zero and t_zero are the comparator's design values (a few mV above VSS, and a delay
-  //   that opens TG1 within 30 mV of zero at the ring's slope) until a block run measures them
+  //   that opens TG1 within 30 mV of zero at the ring's slope). The fit takes them from the
+  //   SECE block run, as V_REC where the handover latch sets and the delay to TG1's opening
   // - i_q from the idle current of 0.663 uA (idle bench)
 
   function automatic real setting(input string name, input real value);
