@@ -464,8 +464,8 @@ ss_cold.
 Of the charge that L_EXT carries from the opening to the park, 14.65 of 17.38 nC reached C_STORE
 at tt with count 51 (``transfer_store_nc`` and ``transfer_inductor_nc`` of the same run), so
 2.7 nC, about 6.6 nJ a cycle at 1.2 V, still goes to VSS at the handover, against 3.2 of 17.7 nC
-before the latch (14.51 of 17.74 nC in the run of commit b971da4). Most of it flows through N1
-while its gate falls in two steps and LX2 rises to V_STORE.
+before the latch (14.51 of 17.74 nC in the run of commit b971da4). Where the rest goes was not
+traced.
 
 Pins without V_CHIP
 -------------------
