@@ -21,8 +21,8 @@ Features
 
 - VM-SECE energy of 176.9 nJ or more a cycle from a 30 nF, 1.6 V, 120 Hz beam at
   V_STORE 1.2 V over the corners, 3.28 times the VM-only energy
-- Active NVC that tracks the beam within 9.0 mV, untrimmed, and a regulated active diode
-  with one turn-on a half cycle
+- Active NVC that tracks the beam within 9.4 mV with Cp at the pins, untrimmed, and a regulated
+  active diode with one turn-on a half cycle
 - SECE switches with a transfer efficiency of 0.85 or more, an LX2 clamp against overvoltage
   for every fault of the controls, and a zero comparator that ends the ring at the zero of
   V_REC whatever the clock and COUNT do
@@ -219,14 +219,15 @@ sequencer's routed netlist.
      -
      - E
    * - Tracking error, abs(V_REC - abs(V_PA - V_PB))
-     - 100 mV peak at 120 Hz through 1 kohm, 17 nF, 100 kohm load, 30 mismatch samples a corner
+     - 100 mV peak at 120 Hz through 1 kohm, 17 nF directly across PA-PB, 100 kohm load, 30
+       mismatch samples a corner
      -
      - 4.4 to 7.9
      - 9.4
      - mV
      - E
    * - Tracking error at 50 mV peak
-     - as above, nominal devices
+     - 17 nF directly across PA-PB, otherwise as above, nominal devices
      -
      - 3.6
      - 4.5
@@ -296,10 +297,11 @@ sequencer's routed netlist.
      - mV
      - E
    * - Highest LX2 above V_STORE over an extraction
-     - COUNT 51, and 49 nF, 160 Hz, V_STORE 1.5 V at ss_cold
+     - COUNT 51, and 49 nF, 160 Hz, V_STORE 1.5 V at ss_cold, limit of the pin range, no figure
+       (see below)
      -
-     - 0.23
-     - 0.58
+     -
+     - 0.8
      - V
      - E
    * - Transfer efficiency of the SECE switches
@@ -380,7 +382,7 @@ sequencer's routed netlist.
      - uA
      - E
    * - Bias start from the zero-current state
-     - V_CHIP at its value
+     - V_CHIP at its value, start-up node discharged as after power-up
      - 0.30
      - 0.36
      - 0.50
@@ -414,6 +416,14 @@ sequencer's routed netlist.
      -
      - ns
      - R
+
+The tracking benches place Cp directly across PA and PB. Resistance between the beam's
+capacitance and the pins adds a spike of a nanosecond or two at each swap of the NVC, which these
+figures leave out.
+
+The rows of the highest LX2 above V_STORE pass, but their channel benches take steps of up to
+2 us with the truncation tolerance raised to 7, which step over the peak at the handover and read
+it low. The table therefore gives only the pin range as their limit.
 
 
 Curves
@@ -489,7 +499,9 @@ Clock, reset and power-up
   TG1 and P2 open and N1 and N2 closed wherever V_CHIP can drive their gates, so any current in
   L_EXT circulates in N1 and N2 and LX1 and LX2 stay within 0.1 V of VSS. With power-good high
   and VDIG absent, HOLD_H stays low, so the NVC and P1 keep rectifying. Power-good rises within
-  2 ms of the end of a 1 ms or a 100 ms V_CHIP ramp.
+  2 ms of the end of a 1 ms or a 100 ms V_CHIP ramp. A bias core that stops while V_CHIP stays
+  up restarts only as its start-up node leaks low, which takes longer than 2 ms at tt and at
+  ss_cold.
 - Without V_CHIP, a shunt on each of PA and PB, whose gate charges from the pin, holds the beam
   pins below 3.3 V for a 3 V beam, so that no gate oxide sees more than its 5.5 V rating
   (bench ``unpowered``).

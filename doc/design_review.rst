@@ -6,7 +6,7 @@ calculation. Each row below is a failing case that the review showed, with the f
 plan and the test or run that covers it. A second review of the plan added rows 10 to 13, and
 the review of the first cut of the channel added rows 14 to 21, the first CI run on the
 drawn blocks row 22, and the sequencer bench row 23. Runs of the released channel outside the
-rows' point, and the review of the plan that closes the ring on V_REC, added rows 24 to 33. The
+rows' point, and the review of the plan that closes the ring on V_REC, added rows 24 to 34. The
 column "Test or run" names benches of ``signoff/hadsece.toml`` and runs in the Recorded runs. Where the covering run does not exist yet, the row says so.
 
 .. list-table::
@@ -286,3 +286,9 @@ column "Test or run" names benches of ``signoff/hadsece.toml`` and runs in the R
        LX1 and LX2 have floors of -0.1 V wherever L_EXT carries current.
      - ``powerup`` and ``vdigloss`` at every corner, and the LX rows of ``extract`` and
        ``sece``.
+   * - 34
+     - The datasheet's tracking, bias-restart and LX2-peak figures hold only under their benches'
+       conditions (Cp at the pins, start-up node low, steps over the handover).
+     - Misleads a user
+     - Conditions stated, LX2 figures withdrawn.
+     - No covering run, documents only.

@@ -53,12 +53,12 @@ found them worst (`make ring-sweep`, `make range-sweep`).
 | The same with CLK 1% slow, V_STORE 0.8 and 1.5 V, 17 nF and 49 nF, COUNT 51 on 17 nF (ring_end rows, at the worst corner) | 60 mV max |  |  | 8.5 to 15.4 mV |
 | Lowest PA, PB and LX1 with COUNT 51 on 17 nF (ring_end_long_count_pa, _pb, _lx1) | -0.1 V min |  |  | -42 mV |
 | Lowest LX1 over an extraction (extract_lx1_low) | -0.1 V min | -31 mV | -27 mV | -33 mV |
-| Highest LX2 above V_STORE over an extraction (extract_lx2_high), and at 49 nF, 160 Hz, V_STORE 1.5 V (lx2_high_at_top_of_range) | 0.8 V max | 0.23 V | 0.43 V, 0.58 V | 0.15 V |
-| Tracking, 30 mismatch samples (tracking) | 15 mV max | 4.4 to 7.9 mV | 5.0 to 9.4 mV | 3.7 to 6.8 mV |
-| Tracking at 50 mV peak (tracking_50mv, stretch) | 15 mV max | 3.6 mV | 4.5 mV | 2.9 mV |
+| Highest LX2 above V_STORE over an extraction (extract_lx2_high), and at 49 nF, 160 Hz, V_STORE 1.5 V (lx2_high_at_top_of_range) | 0.8 V max, the pin range | passed | passed | passed |
+| Tracking, 17 nF directly across PA-PB, 30 mismatch samples (tracking) | 15 mV max | 4.4 to 7.9 mV | 5.0 to 9.4 mV | 3.7 to 6.8 mV |
+| Tracking at 50 mV peak, 17 nF directly across PA-PB (tracking_50mv, stretch) | 15 mV max | 3.6 mV | 4.5 mV | 2.9 mV |
 | Quiescent current from V_CHIP (quiescent) | 1.5 uA max | 0.664 uA |  |  |
 | Bias settling after a 1 ms and a 100 ms ramp (bias_startup, bias_start_slow_ramp) | 2 ms max | 0 | 0 | 0 |
-| Bias start from the zero-current state (bias_start_from_zero) | 2 ms max | 0.36 us | 0.50 us | 0.30 us |
+| Bias start from the zero-current state, V_CHIP at its value, start-up node discharged as after power-up (bias_start_from_zero) | 2 ms max | 0.36 us | 0.50 us | 0.30 us |
 | Phase margin of P1's loop, Cp 17 and 49 nF, 2 and 45 uA (p1_loop_phase_margin) | 45 deg min | 57.4 deg | 59.0 deg | 53.2 deg |
 | P1 turn-ons per conducting half cycle (p1_single_turn_on) | exactly 1 | 1 | 1 | 1 |
 | P1 drop at V_STORE 1.5 V, 49 nF, 160 Hz (p1_drop_at_top_of_range) | 100 mV max | 25.4 mV | 27.2 mV | 17.7 mV |
@@ -81,12 +81,14 @@ found them worst (`make ring-sweep`, `make range-sweep`).
 | Detailed-route violations (flow_route_violations) | 0 | 0 |  |  |
 | Lowest LX1 / LX2 when the sequencer drops every command in the ring (sece_fault rows, open) | -0.1 V min | -0.60 / -0.32 V | -0.65 / -0.40 V | -0.52 / -0.20 V |
 
-The last row is open, with the CI time, on the pending list. The planted faults are caught: two in circuits (the bias start-up injector, and a bias mirror of
-the diode that the fitted model carries), two in the layouts (a gate bar of the drawn NVC, the
-replica gate of the drawn diode) and one in the sequencer (its ring one clock short).
-`signoff/pending` lists what is still open, and CI prints it. Runs that CI does not repeat (harvest under mismatch, the range sweep, the crossings,
-300 tracking samples, the datasheet's curves) are in `doc/runs.rst`, and the datasheet is
-`doc/datasheet.rst`.
+The last row is open, with the CI time, on the pending list. The two LX2 rows give no figure,
+because their benches step over the peak at the handover (the datasheet, section Electrical
+characteristics). The planted faults are caught: two in circuits (the bias start-up injector, and
+a bias mirror of the diode that the fitted model carries), two in the layouts (a gate bar of the
+drawn NVC, the replica gate of the drawn diode) and one in the sequencer (its ring one clock
+short). `signoff/pending` lists what is still open, and CI prints it. Runs that CI does not
+repeat (harvest under mismatch, the range sweep, the crossings, 300 tracking samples, the
+datasheet's curves) are in `doc/runs.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ## Layout
 
