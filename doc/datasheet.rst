@@ -297,11 +297,11 @@ sequencer's routed netlist.
      - mV
      - E
    * - Highest LX2 above V_STORE over an extraction
-     - COUNT 51, and 49 nF, 160 Hz, V_STORE 1.5 V at ss_cold, limit of the pin range, no figure
-       (see below)
+     - COUNT 51, and 49 nF, 160 Hz, V_STORE 1.5 V at ss_cold, within the pin range of
+       V_STORE + 0.8 V, no figure (see below)
      -
      -
-     - 0.8
+     -
      - V
      - E
    * - Transfer efficiency of the SECE switches
@@ -417,13 +417,12 @@ sequencer's routed netlist.
      - ns
      - R
 
-The tracking benches place Cp directly across PA and PB. Resistance between the beam's
-capacitance and the pins adds a spike of a nanosecond or two at each swap of the NVC, which these
-figures leave out.
+Resistance between the beam's capacitance and the pins adds a spike of a nanosecond or two at
+each swap of the NVC, which the tracking figures leave out.
 
-The rows of the highest LX2 above V_STORE pass, but their channel benches take steps of up to
-2 us with the truncation tolerance raised to 7, which step over the peak at the handover and read
-it low. The table therefore gives only the pin range as their limit.
+The sign-off rows of the highest LX2 above V_STORE pass, but their channel benches take steps of
+up to 2 us with the truncation tolerance raised to 7, which step over the peak at the handover
+and read it low. The table therefore gives no figure for them.
 
 
 Curves
