@@ -624,6 +624,14 @@ Cp and C_STORE, so the benches ``model`` and ``burst`` stopped there. The keeper
 so the channel's netlists are again those of commit 3650053, and the CI time stays over its aim
 of 30 minutes on the pending list.
 
+A whole ``.ci/run`` on a clean clone of commit 6679c02, whose circuits, benches and limits are
+those of commit 3650053, with the shared lock beside it and no other simulation running, took
+18.0 minutes (1082 s) on 8 cores: 10 passed, 0 failed, the lock compared and passed in all three
+configurations, nvc and diode SIGNOFF PASS, and the channel SIGNOFF OPEN with 107 of 109 spec
+items passed (974 s) and the planted faults caught (58 s). ``vdigloss`` at tt took about 5 minutes
+(from the times of its run folder). An earlier run on commit d6aeb11, without the lock beside it,
+took 15.8 minutes. The pending list still carries the 33.4 minutes of commit 3650053.
+
 The table below is the CPU time of the first cut, on the schematic.
 
 CPU time of the first cut
