@@ -293,7 +293,7 @@ gives 173.77 nJ and the mean power is 20.87 uW. The sequencer bench and the rese
 (``signoff sim logic``) take 3.6 s.
 
 The fit and the planted circuit fault
-------------------------------------
+-------------------------------------
 
 The fault is chosen among slips of one device that a fit carries into the model. Each was tried
 at tt on an edited copy of the netlist through the fit, and the model was then run with the
@@ -404,7 +404,7 @@ End of the ring over the range
 
 ``make ring-sweep``: the extraction bench (first extraction from rest, Vp,oc 1.6 V, 120 Hz unless
 named) through bench/ring.toml, every case at every corner, extracted NVC and diode, commit
-78d0b99, where the handover latch of the SECE block ends the ring. Each cell gives |V_REC| 1 us
+78d0b99, where the handover latch of the SECE block ends the ring. Each cell gives abs(V_REC) 1 us
 after TG1 opens, the lowest LX1 and the lowest of PA and PB from the closing of TG1 to 20 us after
 the park, and the highest LX2 above V_STORE over the same window. V_STORE was within 0.02 mV of
 its start value in every run, and LX2 never went below -24 mV.
